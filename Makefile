@@ -2,13 +2,15 @@ SHELL := /bin/bash
 ENV := source ./env.sh &&
 LEAVES := khasm_bias khasm_ota khasm_pass khasm_rarray khasm_taps khasm_dac khasm_buf
 NETLISTS := $(patsubst %,build/xschem/%.spice,$(LEAVES))
+DRAWN := khasm_ota khasm_pass khasm_rarray
+LAYOUTS := $(foreach cell,$(DRAWN),build/layout/$(cell)/$(cell).gds)
 CONFIG ?= signoff/khasm.toml
 BENCH ?= function
 CORNER ?= tt
 
-.PHONY: all netlist schematics sim test signoff plots clean
+.PHONY: all netlist layout schematics sim test signoff plots clean
 
-all: netlist
+all: netlist layout
 
 netlist: $(NETLISTS)
 
@@ -19,6 +21,17 @@ build/xschem/%.spice: schematic/%.sch xschemrc env.sh
 	    -o build/xschem $<
 	@test -s $@ || { echo "xschem wrote no netlist for $<" >&2; exit 1; }
 
+layout: $(LAYOUTS)
+
+# magic writes its generated device cells beside the layout, so every cell
+# is drawn afresh in a folder of its own
+.SECONDEXPANSION:
+build/layout/%.gds: layout/$$(notdir $$*).tcl env.sh
+	@rm -rf build/layout/$(notdir $*); mkdir -p build/layout/$(notdir $*)
+	$(ENV) cd build/layout/$(notdir $*) && magic -dnull -noconsole -rcfile $$KIT_MAGICRC \
+	    ../../../layout/$(notdir $*).tcl </dev/null >magic.log 2>&1
+	@test -s $@ || { echo "magic wrote no layout for $(notdir $*), see build/layout/$(notdir $*)/magic.log" >&2; exit 1; }
+
 schematics:
 	$(ENV) for script in scripts/gen_*.py; do $$PYTHON $$script || exit 1; done
 
@@ -28,7 +41,7 @@ sim: netlist
 test: netlist
 	$(ENV) $$PYTHON -m pytest -q tests
 
-signoff: netlist
+signoff: netlist layout
 	$(ENV) for config in signoff/*.toml; do \
 	    case $$config in *.limits.toml) continue;; esac; \
 	    signoff run $$config || exit 1; done
