@@ -1,6 +1,6 @@
 SHELL := /bin/bash
 ENV := source ./env.sh &&
-LEAVES := khasm_bias khasm_ota khasm_pass khasm_rarray khasm_taps khasm_dac khasm_buf
+LEAVES := khasm_bias khasm_ota khasm_pass khasm_vcref khasm_rarray khasm_taps khasm_dac khasm_buf
 NETLISTS := $(patsubst %,build/xschem/%.spice,$(LEAVES))
 DRAWN := khasm_ota khasm_pass khasm_rarray
 LAYOUTS := $(foreach cell,$(DRAWN),build/layout/$(cell)/$(cell).gds)
@@ -8,7 +8,7 @@ CONFIG ?= signoff/khasm.toml
 BENCH ?= function
 CORNER ?= tt
 
-.PHONY: all netlist layout schematics sim test signoff plots clean
+.PHONY: all netlist layout schematics sim test signoff crossings plots clean
 
 all: netlist layout
 
@@ -51,3 +51,7 @@ plots:
 
 clean:
 	rm -rf build
+
+# outside CI: each block's shortest bench at the crossings, results committed
+crossings: netlist
+	$(ENV) $$PYTHON scripts/crossings.py

@@ -13,6 +13,6 @@ xdut vdd 0 sp sn out ofs4 ofs3 ofs2 ofs1 ofs0 gain4 gain3 gain2 gain1 gain0 khas
 .control
 set num_threads=1
 ac dec 20 1k 500meg
-wrdata ac.txt v(out) v(sp,sn)
+wrdata ac.txt v(out) v(sp,sn) v(sp,xdut.x) v(xdut.outr) v(xdut.tap)
 .endc
 .end

@@ -15,6 +15,6 @@ xdut vdd 0 sp sn out ofs4 ofs3 ofs2 ofs1 ofs0 gain4 gain3 gain2 gain1 gain0 khas
 .control
 set num_threads=1
 tran 10n 30u uic
-wrdata function.txt v(out) v(sp,sn)
+wrdata function.txt v(out) v(sp,sn) v(vdd)
 .endc
 .end

@@ -8,13 +8,14 @@ vrail rail_src 0 {vrail}
 ipa load 0 5m
 
 * sense loop as in the channel
-xbias vdd 0 ib_ota ib_buf ib_dacp ib_dacn khasm_bias
-xcore vdd 0 sp sn x g outr t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31 ib_ota khasm_core
-xdac x ofs4 ofs3 ofs2 ofs1 ofs0 vdd 0 ib_dacp ib_dacn khasm_dac
+xbias vdd 0 ib_ota ib_buf nb ib_dacn khasm_bias
+xcore vdd 0 sp sn x g outr t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31 ib_ota vc nb khasm_core
+xvcref sp vc nb 0 khasm_vcref
+xdac x ofs4 ofs3 ofs2 ofs1 ofs0 vdd 0 nb ib_dacn khasm_dac
 xbuf t16 out out vdd 0 ib_buf khasm_buf
 
 * a second ota with its output held by a source: gain is transconductance over output conductance
-xbias_open vdd 0 ib_open ib_buf_open ib_dacp_open ib_dacn_open khasm_bias
+xbias_open vdd 0 ib_open ib_buf_open nb_open ib_dacn_open khasm_bias
 xota_open vdd 0 inp_open sn out_open ib_open khasm_ota
 vdiff inp_open sn 0
 vhold out_open 0 0.8
@@ -22,7 +23,7 @@ vhold out_open 0 0.8
 .control
 set num_threads=1
 dc ipa 5m 100m 95m
-wrdata headroom_loop.txt v(g) v(sp,x) v(outr)
+wrdata headroom_loop.txt v(g) v(sp,x) v(outr) v(x) v(xcore.xpass.d)
 dc vhold 0.05 1.75 20m
 wrdata headroom_ota.txt i(vhold)
 alter vdiff dc = 0.1m

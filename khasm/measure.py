@@ -105,23 +105,40 @@ def bandwidth(freq, response):
     return crossing(freq, magnitude / magnitude[0], 10 ** (-3 / 20))
 
 
-def settling_time(time, value, t_step, start, final, tolerance=0.01):
-    """Time after t_step from which value stays within tolerance of the step's size around final."""
+def settling_time(time, value, t_step, start, final, tolerance=0.01, absolute=None):
+    """Time after t_step from which value stays within a band around final.
+
+    The band is tolerance times the step's size, or the absolute band where one is given.
+    """
     time = np.asarray(time, dtype=float)
     value = np.asarray(value, dtype=float)
     size = abs(final - start)
-    if size == 0:
+    if absolute is None and size == 0:
         raise MeasureError("a step of zero size")
     after = time >= t_step
     if not np.any(after):
         raise MeasureError("no samples after the step")
-    outside = np.nonzero(after & (np.abs(value - final) > tolerance * size))[0]
+    band = tolerance * size if absolute is None else absolute
+    outside = np.nonzero(after & (np.abs(value - final) > band))[0]
     if len(outside) == 0:
         return 0.0
     last = outside[-1]
     if last == len(time) - 1:
         raise MeasureError("the response has not settled by the end of the run")
     return time[last + 1] - t_step
+
+
+def rise_time(time, value, level):
+    """First time at which value reaches level, interpolated between samples."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    reached = np.nonzero(value >= level)[0]
+    if len(reached) == 0:
+        raise MeasureError(f"never reaches {level:g}")
+    k = reached[0]
+    if k == 0:
+        raise MeasureError(f"already at {level:g} at the start")
+    return time[k - 1] + (level - value[k - 1]) * (time[k] - time[k - 1]) / (value[k] - value[k - 1])
 
 
 def rms_noise(freq, density, low, high):

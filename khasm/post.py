@@ -14,16 +14,21 @@ import numpy as np
 from khasm import measure
 
 FULL_SCALE = 0.6
+VDD_MIN = 1.71
 SHUNT = 0.25
 NOMINAL_GAIN = 24.0
 
 
 def figures_ac(folder):
-    freq, (out, vsh) = measure.read_wrdata(folder / "ac.txt", 2)
+    freq, (out, vsh, v_rg, outr, tap) = measure.read_wrdata(folder / "ac.txt", 5)
     response = out / vsh
     return {
         "bw_mhz": measure.bandwidth(freq, response) / 1e6,
         "gain_vv": abs(response[0]),
+        # the chain's stages: loop to Rg, Rg current to OUTR through D, buffer
+        "loop_mhz": measure.bandwidth(freq, v_rg / vsh) / 1e6,
+        "d_mhz": measure.bandwidth(freq, outr / v_rg) / 1e6,
+        "buffer_mhz": measure.bandwidth(freq, out / tap) / 1e6,
     }
 
 
@@ -92,11 +97,36 @@ def figures_ripple(folder):
 
 
 def figures_function(folder):
-    time, (out, vsh) = measure.read_wrdata(folder / "function.txt", 2)
+    time, (out, vsh, vdd) = measure.read_wrdata(folder / "function.txt", 3)
     start = time[-1] - 2e-6
     vout = measure.mean_after(time, out, start)
     vin = measure.mean_after(time, vsh, start)
-    return {"error_pct_fs": (vout - NOMINAL_GAIN * vin) / FULL_SCALE * 100, "out_v": vout}
+    # a 1.71 V corner's supply ends its ramp a few mV short of 1.71 V behind its source resistance
+    supply_up = measure.rise_time(time, vdd, min(VDD_MIN, vdd[-1] - 0.005))
+    ramp = time < measure.rise_time(time, vsh, 0.5 * vin)
+    return {
+        "error_pct_fs": (vout - NOMINAL_GAIN * vin) / FULL_SCALE * 100,
+        "out_v": vout,
+        "ramp_peak_v": out[ramp].max(),
+        "valid_us": measure.settling_time(time, out, supply_up, out[0], vout, absolute=0.01 * FULL_SCALE) * 1e6,
+    }
+
+
+def figures_overload(folder):
+    time, (out, vsh) = measure.read_wrdata(folder / "overload.txt", 2)
+    middle = (vsh.min() + vsh.max()) / 2
+    above = vsh > middle
+    edges = np.nonzero(np.diff(above.astype(int)))[0]
+    if len(edges) != 2 or not above[edges[0] + 1] or above[edges[1] + 1]:
+        raise measure.MeasureError("the overload does not start once and end once")
+    t_start, t_end = time[edges[0]], time[edges[1]]
+    before = measure.mean_after(time[time < t_start], out[time < t_start], 0.8 * t_start)
+    during = (time > t_start) & (time < t_end)
+    return {
+        "clip_v": out[during].max(),
+        "recovery_ns": measure.settling_time(time, out, t_end, out[edges[1]], before,
+                                             absolute=0.01 * FULL_SCALE) * 1e9,
+    }
 
 
 def ota_swing(v_out, i_balanced, i_stepped, step, gain_floor):
@@ -115,7 +145,7 @@ def ota_swing(v_out, i_balanced, i_stepped, step, gain_floor):
 
 
 def figures_headroom(folder):
-    load, (gate, v_rg, outr) = measure.read_wrdata(folder / "headroom_loop.txt", 3)
+    load, (gate, v_rg, outr, x, d) = measure.read_wrdata(folder / "headroom_loop.txt", 5)
     v_out, (i_balanced,) = measure.read_wrdata(folder / "headroom_ota.txt", 1)
     v_out_step, (i_stepped,) = measure.read_wrdata(folder / "headroom_ota_step.txt", 1)
     if len(v_out_step) != len(v_out) or np.any(v_out_step != v_out):
@@ -133,6 +163,10 @@ def figures_headroom(folder):
         # drop on Rg at its nominal 500 ohm
         "ipass_100_ua": np.interp(0.1, load, v_rg) / 500 * 1e6,
         "outr_100_v": np.interp(0.1, load, outr),
+        # drain node of the pass device: across the pass device, the cascode and the i0 sink
+        "d_pass_100_v": np.interp(0.1, load, x - d),
+        "d_cascode_100_v": np.interp(0.1, load, d - outr),
+        "d_sink_5_v": np.interp(0.005, load, d),
     }
 
 
@@ -157,6 +191,7 @@ BENCHES = {
     "noise": figures_noise,
     "ripple": figures_ripple,
     "function": figures_function,
+    "overload": figures_overload,
 }
 
 

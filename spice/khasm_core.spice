@@ -1,7 +1,7 @@
 * khasm_core: sense loop with its resistor array
-.subckt khasm_core VDD VSS SP SN X G OUTR T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 T16 T17 T18 T19 T20 T21 T22 T23 T24 T25 T26 T27 T28 T29 T30 T31 IBIAS
+.subckt khasm_core VDD VSS SP SN X G OUTR T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 T16 T17 T18 T19 T20 T21 T22 T23 T24 T25 T26 T27 T28 T29 T30 T31 IBIAS VC NB
 xota VDD VSS SN X G IBIAS khasm_ota
-xpass G X OUTR khasm_pass
+xpass G X OUTR VC NB VSS khasm_pass
 xres SP X OUTR T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 T16 T17 T18 T19 T20 T21 T22 T23 T24 T25 T26 T27 T28 T29 T30 T31 VSS khasm_rarray
 
 * estimated wire loads

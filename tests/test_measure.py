@@ -142,3 +142,21 @@ def test_read_wrdata_refuses_garbled_files(tmp_path, text):
 def test_read_wrdata_missing_file(tmp_path):
     with pytest.raises(measure.MeasureError):
         measure.read_wrdata(tmp_path / "absent.txt", 1)
+
+
+def test_rise_time_interpolates():
+    time = np.linspace(0, 10e-6, 11)
+    assert measure.rise_time(time, time / 10e-6 * 1.8, 1.71) == pytest.approx(9.5e-6)
+
+
+def test_rise_time_never_reached_fails():
+    time = np.linspace(0, 10e-6, 11)
+    with pytest.raises(measure.MeasureError):
+        measure.rise_time(time, np.full_like(time, 1.0), 1.71)
+
+
+def test_settling_time_in_an_absolute_band():
+    time = np.linspace(0, 10e-6, 10001)
+    value = 0.3 + 0.3 * np.exp(-time / 1e-6)
+    assert measure.settling_time(time, value, 0, 0.6, 0.3, absolute=0.006) == pytest.approx(
+        1e-6 * math.log(50), rel=0.01)

@@ -26,17 +26,67 @@ def test_step_takes_the_slower_edge_in_both_orders(tmp_path):
     assert slow_fall["settle_ns"] == pytest.approx(40 * math.log(100), rel=0.02)
 
 
-def test_function_error_known_answer(tmp_path):
-    time = np.linspace(0, 30e-6, 3001)
-    vsh = np.full_like(time, 12.5e-3)
-    out = np.full_like(time, 0.3 + 0.006)
-    write_columns(tmp_path / "function.txt", time, out, vsh)
-    figures = post.figures_function(tmp_path)
-    assert figures["error_pct_fs"] == pytest.approx(1.0, abs=1e-6)
+def power_up_run(tmp_path, out_of_time):
+    time = np.linspace(0, 30e-6, 30001)
+    vdd = np.minimum(time / 10e-6, 1.0) * 1.8
+    vsh = np.where(time >= 10e-6, 12.5e-3, 0.0)
+    write_columns(tmp_path / "function.txt", time, out_of_time(time), vsh, vdd)
+    return post.figures_function(tmp_path)
 
-    out = np.full_like(time, 0.3 - 0.003)
-    write_columns(tmp_path / "function.txt", time, out, vsh)
-    assert post.figures_function(tmp_path)["error_pct_fs"] == pytest.approx(-0.5, abs=1e-6)
+
+def test_function_error_known_answer(tmp_path):
+    assert power_up_run(tmp_path, lambda t: np.full_like(t, 0.306))["error_pct_fs"] == pytest.approx(1.0, abs=1e-6)
+    assert power_up_run(tmp_path, lambda t: np.full_like(t, 0.297))["error_pct_fs"] == pytest.approx(-0.5, abs=1e-6)
+
+
+def test_power_up_peak_and_valid_time(tmp_path):
+    # vdd passes 1.71 V at 9.5 us; out overshoots to 0.8 V at 9 us, then settles from 12 us
+    def out(time):
+        settling = 0.3 + 0.1 * np.exp(-np.maximum(time - 12e-6, 0) / 1e-6)
+        spike = 0.8 * np.exp(-(((time - 9e-6) / 0.1e-6) ** 2))
+        return np.where(time < 12e-6, 0.4, settling) + spike
+
+    figures = power_up_run(tmp_path, out)
+    assert figures["ramp_peak_v"] == pytest.approx(1.2, abs=0.01)
+    # 12 us + ln(0.1 / 0.006) us, counted from 9.5 us
+    assert figures["valid_us"] == pytest.approx(2.5 + math.log(0.1 / 0.006), abs=0.01)
+
+
+def test_power_up_peak_after_the_ramp_is_not_counted(tmp_path):
+    figures = power_up_run(tmp_path, lambda t: np.where((t > 20e-6) & (t < 21e-6), 0.9, 0.3))
+    assert figures["ramp_peak_v"] == pytest.approx(0.3)
+
+
+def overload_run(tmp_path, clip, tau):
+    time = np.linspace(0, 16e-6, 16001)
+    on = (time >= 3e-6) & (time < 13e-6)
+    vsh = np.where(on, 62.5e-3, 12.5e-3)
+    out = np.where(on, clip, 0.3)
+    after = time >= 13e-6
+    out[after] = 0.3 + (clip - 0.3) * np.exp(-(time[after] - 13e-6) / tau)
+    write_columns(tmp_path / "overload.txt", time, out, vsh)
+    return post.figures_overload(tmp_path)
+
+
+def test_overload_clip_and_recovery(tmp_path):
+    figures = overload_run(tmp_path, 1.6, 50e-9)
+    assert figures["clip_v"] == pytest.approx(1.6)
+    assert figures["recovery_ns"] == pytest.approx(50 * math.log(1.3 / 0.006), rel=0.02)
+    assert overload_run(tmp_path, 0.9, 20e-9)["recovery_ns"] == pytest.approx(20 * math.log(0.6 / 0.006), rel=0.05)
+
+
+def test_ac_chain_figures(tmp_path):
+    freq = np.logspace(3, 9, 601)
+    vsh = np.ones(len(freq), dtype=complex)
+    v_rg = 1 / (1 + 1j * freq / 8e6)
+    outr = v_rg * 24 / (1 + 1j * freq / 20e6)
+    out = outr / (1 + 1j * freq / 10e6)
+    write_columns(tmp_path / "ac.txt", freq, out, vsh, v_rg, outr, outr)
+    figures = post.figures_ac(tmp_path)
+    assert figures["loop_mhz"] == pytest.approx(8, rel=0.01)
+    assert figures["d_mhz"] == pytest.approx(20, rel=0.01)
+    assert figures["buffer_mhz"] == pytest.approx(10, rel=0.01)
+    assert figures["gain_vv"] == pytest.approx(24, rel=1e-3)
 
 
 def test_ripple_known_answer(tmp_path):
@@ -59,7 +109,7 @@ def test_missing_run_file_fails(tmp_path):
 
 
 def test_garbled_run_file_fails(tmp_path, capsys):
-    (tmp_path / "function.txt").write_text("0 0.1 0 0.001\n1e-6 garbled 1e-6 0.001\n")
+    (tmp_path / "function.txt").write_text("0 0.1 0 0.001 0 0\n1e-6 garbled 1e-6 0.001 1e-6 1.8\n")
     assert post.main(["post", "function", str(tmp_path)]) == 1
 
 
@@ -75,7 +125,10 @@ def ota_sweeps(tmp_path, gain_of):
 def test_headroom_window_and_margins(tmp_path):
     load = np.linspace(0.005, 0.1, 96)
     gate = 1.2 - 5.0 * (load - 0.005)
-    write_columns(tmp_path / "headroom_loop.txt", load, gate, load * 0.25 * 2, 0.6 * load / 0.1)
+    outr = 0.6 * load / 0.1
+    x = np.full_like(load, 1.1)
+    d = x - 0.1 - 2.0 * load
+    write_columns(tmp_path / "headroom_loop.txt", load, gate, load * 0.25 * 2, outr, x, d)
     # gain of 10^4 between 0.3 V and 1.4 V, 100 outside
     ota_sweeps(tmp_path, lambda v: np.where((v >= 0.3 - 1e-9) & (v <= 1.4 + 1e-9), 1e4, 100))
     figures = post.figures_headroom(tmp_path)
@@ -86,6 +139,9 @@ def test_headroom_window_and_margins(tmp_path):
     assert figures["margin_low_v"] == pytest.approx(0.725 - 0.3, abs=0.006)
     assert figures["margin_high_v"] == pytest.approx(0.2, abs=0.006)
     assert figures["ipass_100_ua"] == pytest.approx(100.0, rel=1e-6)
+    assert figures["d_pass_100_v"] == pytest.approx(0.3, abs=1e-6)
+    assert figures["d_cascode_100_v"] == pytest.approx(0.8 - 0.6, abs=1e-6)
+    assert figures["d_sink_5_v"] == pytest.approx(0.99, abs=1e-6)
 
 
 def test_headroom_takes_the_widest_window():
@@ -99,6 +155,6 @@ def test_headroom_takes_the_widest_window():
 
 def test_headroom_without_gain_fails(tmp_path):
     load = np.linspace(0.005, 0.1, 96)
-    write_columns(tmp_path / "headroom_loop.txt", load, load, load, load)
+    write_columns(tmp_path / "headroom_loop.txt", load, load, load, load, load, load)
     ota_sweeps(tmp_path, lambda v: np.full_like(v, 100.0))
     assert post.main(["post", "headroom", str(tmp_path)]) == 1
