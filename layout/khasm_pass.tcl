@@ -36,16 +36,17 @@ set pass_x -3.2
 set cascode_x 17.2
 set upper_y 8.3
 
-# metal1 covers only the upper part of the even strips and the lower part
-# of the odd ones, which halves the coupling from s and outr into d
+# contacts cover only the middle fifth of each strip. Full-length ones
+# double the coupling from g into d and s, and no strip carries more than
+# 15 uA.
 place MP sky130_fd_pr__pfet_01v8_lvt $pass_x $upper_y 16.17 5.655 \
-    w 10 l 0.75 nf 30 guard 1 topc 1 botc 0 viagl 100 viasrc +40 viadrn -40
+    w 10 l 0.75 nf 30 guard 1 topc 1 botc 0 viagl 100 diffcov 20 viasrc 20 viadrn 20
 place MC sky130_fd_pr__pfet_01v8_lvt $cascode_x $upper_y 2.15 5.655 \
-    w 10 l 0.5 nf 4 guard 1 topc 1 botc 0 viagb 100 viasrc +40 viadrn -40
+    w 10 l 0.5 nf 4 guard 1 topc 1 botc 0 viagb 100 diffcov 20 viasrc 20 viadrn 20
 place MN sky130_fd_pr__nfet_01v8 0 0 42.02 1.13 \
     w 1 l 8 nf 10 guard 1 topc 0 botc 1 viagl 100 viagr 100
 
-set drain_metal [expr {$upper_y - 4.5}]
+set drain_metal [expr {$upper_y - 0.5}]
 set gate_bottom [expr {$upper_y + 5.025}]
 set gate_top [expr {$upper_y + 5.255}]
 set top [expr {$upper_y + 6.3}]
@@ -75,7 +76,7 @@ rect metal1 [expr {$pass_x - 15.435}] $gate_bottom [expr {$pass_x + 15.435}] $ga
 pin G metal1 [expr {$pass_x - 0.5}] $gate_bottom [expr {$pass_x + 0.5}] $top
 
 # s: pass sources (even strips) and the well ring on the left
-set s_y [expr {$upper_y + 2.7}]
+set s_y [expr {$upper_y - 0.18}]
 for {set strip 0} {$strip <= 30} {incr strip 2} {
     via [expr {$pass_x - 15.6 + 1.04 * $strip}] $s_y
 }
