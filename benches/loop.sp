@@ -15,11 +15,11 @@ xpass g x outr vc nb 0 khasm_pass
 xvcref sp vc nb 0 khasm_vcref
 xres sp x outr t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31 0 khasm_rarray
 xdac x ofs4 ofs3 ofs2 ofs1 ofs0 vdd 0 nb ib_dacn khasm_dac
-cw_g g 0 20f
-cw_x x 0 30f
-cw_outr outr 0 25f
-cw_sp sp 0 15f
-cw_sn sn 0 15f
+cw_g g 0 10f
+cw_x x 0 20f
+cw_outr outr 0 10f
+cw_sp sp 0 10f
+cw_sn sn 0 10f
 cw_vc vc 0 10f
 cw_nb nb 0 10f
 xbuf t16 out out vdd 0 ib_buf khasm_buf

@@ -153,12 +153,12 @@ C {lab_pin.sym} 3800 290 0 1 {name=l90 lab=VSS}
 C {lab_pin.sym} 3800 260 0 1 {name=l91 lab=VSS}
 C {lab_pin.sym} 3760 260 0 0 {name=l92 lab=ND}
 T {l 8 diode for the sink copy} 3720 310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 4200 260 0 0 {name=MN8 L=8 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 4200 260 0 0 {name=MN8 L=8 W=16 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 4220 230 0 1 {name=l93 lab=IB_DACN}
 C {lab_pin.sym} 4220 290 0 1 {name=l94 lab=VSS}
 C {lab_pin.sym} 4220 260 0 1 {name=l95 lab=VSS}
 C {lab_pin.sym} 4180 260 0 0 {name=l96 lab=ND}
-T {1:1 copy} 4140 310 0 0 0.2 0.2 {}
+T {4:1 copy, 4 ua into the dac source diode} 4140 310 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2940 260 0 0 {name=MP5 L=8 W=40 nf=10 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2960 230 0 1 {name=l97 lab=VDD}
 C {lab_pin.sym} 2960 290 0 1 {name=l98 lab=IB_OTA}

@@ -4,10 +4,10 @@ xota VDD VSS SN X G IBIAS khasm_ota
 xpass G X OUTR VC NB VSS khasm_pass
 xres SP X OUTR T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 T16 T17 T18 T19 T20 T21 T22 T23 T24 T25 T26 T27 T28 T29 T30 T31 VSS khasm_rarray
 
-* estimated wire loads
-cw_g G VSS 20f
-cw_x X VSS 30f
-cw_outr OUTR VSS 25f
-cw_sp SP VSS 15f
-cw_sn SN VSS 15f
+* estimated loads of the wires between the drawn cells
+cw_g G VSS 10f
+cw_x X VSS 20f
+cw_outr OUTR VSS 10f
+cw_sp SP VSS 10f
+cw_sn SN VSS 10f
 .ends khasm_core
