@@ -8,7 +8,7 @@ CONFIG ?= signoff/khasm.toml
 BENCH ?= function
 CORNER ?= tt
 
-.PHONY: all netlist layout schematics sim test signoff crossings plots clean
+.PHONY: all netlist layout schematics sim test signoff crossings plots layout_plot clean
 
 all: netlist layout
 
@@ -55,3 +55,7 @@ clean:
 # outside CI: each block's shortest bench at the crossings, results committed
 crossings: netlist
 	$(ENV) $$PYTHON scripts/crossings.py
+
+# needs the klayout module, which $PYTHON_EXE has
+layout_plot: layout
+	$(ENV) $$PYTHON_EXE scripts/layout_plot.py

@@ -29,5 +29,12 @@ wrdata headroom_ota.txt i(vhold)
 alter vdiff dc = 0.1m
 dc vhold 0.05 1.75 20m
 wrdata headroom_ota_step.txt i(vhold)
+
+* i0 sink at 5% full scale with a residual offset of -1.0 mV
+alterparam ofs_code=2
+reset
+op
+let sink = v(xcore.xpass.d)
+echo "d_sink_1mv_v = $&sink"
 .endc
 .end

@@ -4,8 +4,8 @@ Design review
 The findings below come from readings of the plan made before design work,
 by hand calculation from the kit's model cards, with no simulation. Each row
 names the fix taken and the bench or test of this project that now covers the
-case. Rows R10 and R11 come from a second reading; both were simulated here
-once the channel existed, and both cases held.
+case. Rows R10 to R16 come from a second reading, made once the first cut of
+the channel existed; R10 and R11 were simulated here, and both cases held.
 
 .. list-table::
    :header-rows: 1
@@ -91,19 +91,68 @@ once the channel existed, and both cases held.
        would never be checked.
      - high
      - The drawn core comes with its own configuration of kind analog.
-     - Not built yet; listed as pending.
+     - ``signoff run signoff/khasm_core.toml``: DRC, LVS and PEX of
+       khasm_ota, khasm_pass and khasm_rarray, and pm_sense_loop on their
+       extraction at all five corners.
    * - R10
      - At 5% of full scale a trimmed part with a negative residual offset
        carries less pass current, and the loop's bandwidth falls with it:
        at -1.0 mV the pass current is a fifth of its nominal value.
      - high
-     - Still open. A standing current through the pass device, removed again
-       below the taps, is the candidate fix.
-     - ``ac`` at load_pct 5 with the DAC set to -0.5 mV and -1.0 mV (row
-       bandwidth_low_residual).
+     - A standing current I0 of 10 uA, sourced into X by the DAC's units and
+       sunk again at the pass device's drain D inside khasm_pass, below an
+       output cascode.
+     - ``ac`` at load_pct 5 with the DAC set to -0.5 mV (row
+       bandwidth_low_residual) and -1.0 mV (row
+       bandwidth_low_residual_1mv).
    * - R11
      - The sense-loop bench left out the DAC, whose PMOS sources and switches
        load X inside the loop.
      - medium
      - The loop bench carries khasm_dac at X.
      - ``loop`` at OFS codes -15, 0 and +15 (row pm_sense_loop_dac).
+   * - R12
+     - The full-scale phase margin is lowest cold with the rail high (55.9
+       deg at fast_cold and rail 1.5 V on the first cut, 52.4 deg there at
+       OFS code 31, 49.6 to 49.8 deg at sf and tt, -40 C), and fast_cold ran
+       at rail 1.1 V.
+     - high
+     - fast_cold moved to rail 1.5 V in both locked limit files. The wider
+       pass device lowers the full-scale crossover.
+     - pm_sense_loop and pm_sense_loop_dac at fast_cold; the sf and tt cold
+       crossings in ``crossings/results.rst``.
+   * - R13
+     - I0 does not reach the poles after the loop. At -1.0 mV the cascode
+       carries 0.5 uA and OUT sits at 6 mV, where the buffer's output device
+       has 0.2 Ut across it.
+     - high
+     - The 5% chain is budgeted as the product of the loop, D, OUTR and
+       buffer poles at the residual's own currents. -0.5 mV is held by row
+       bandwidth_low_residual and -1.0 mV by its own row.
+     - ``ac`` prints loop_mhz, d_mhz and buffer_mhz next to bw_mhz; rows
+       bandwidth_low_residual and bandwidth_low_residual_1mv.
+   * - R14
+     - The wider pass device and I0 move the pass gate by only tens of mV, so
+       it stays outside the span where the OTA holds 70 dB.
+     - medium
+     - The budgets count the gain that the OTA has at each gate voltage. A
+       loop gain of 30 dB at 5% of full scale holds the small-signal gain.
+     - row loop_gain_low; offset_trimmed and gain_error_trimmed over 30
+       samples a corner; gate_headroom_low, gate_headroom_high and ota_gain
+       stay listed.
+   * - R15
+     - A wire from the DAC to D would load the pole at D, and a cascode bias
+       taken from X would add an untrimmed current to Rg.
+     - medium
+     - The I0 sink sits in khasm_pass on the DAC's NMOS unit gate line NB.
+       The cascode bias VC comes from khasm_vcref, a replica of the cascode
+       referred to SP, which draws nothing from X. The cascode's bulk is at
+       its source.
+     - LVS of khasm_pass; rows d_headroom_pass, d_headroom_cascode and
+       d_headroom_sink.
+   * - R16
+     - No row judged OUT during power-up or overload.
+     - low
+     - Both are printed and given in the datasheet.
+     - stretch rows power_up_peak and power_up_valid (``function`` bench),
+       overload_clip and overload_recovery (``overload`` bench).

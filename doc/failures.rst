@@ -67,6 +67,61 @@ Run by hand, the trim deck stopped with "u0 at current temperature is not
 positive": without the HSPICE compatibility mode ngspice reads the kit's
 mismatch expressions differently. The trim bench writes its own .spiceinit.
 
+Loop gain at 5% of full scale with I0 at 5 uA
+---------------------------------------------
+With the plan's I0 of 5 uA the pass device carried 7.5 uA at 5% of full
+scale, and at fast_hot its gate sat at 1.35 V, where the OTA keeps 55 dB.
+The loop gain there was 29.5 dB against the 30 dB of row loop_gain_low, and
+the small-signal gain 3.5% low (``signoff sim signoff/khasm.toml loop
+--corner fast_hot``, schematic). I0 went to 10 uA (ten DAC units and ten sink
+units). The pass device's transconductance rises with its current and its
+gate falls by 25 mV, so the loop gain is 37.6 dB and the loop's crossover
+8.2 MHz at fast_hot, while the full-scale margin at fast_cold fell from 62.5 to
+58.2 degrees (same runs).
+
+Pass device squeezed at slow_cold full scale
+--------------------------------------------
+The first cascode reference, 110 kohm in khasm_vcref, left 0.10 V across the
+pass device at slow_cold, full scale, against the 0.1 V that its saturation
+needs there. RV went to 165 kohm, so the 2 uA replica current puts D 0.33 V
+below SP and leaves 0.15 V across the pass device (row d_headroom_pass,
+``headroom`` bench, schematic).
+
+Output held at zero after power-up
+----------------------------------
+At 5% of full scale OUT stayed at 0 V for 5.8 us after VDD reached 1.71 V
+(``function`` bench at tt, schematic). The DAC's PMOS unit gate line
+IB_DACN, which feeds the I0 source and the DAC's 15 source units, was slewed
+by 1 uA through about 6 pF, while the I0 sink on NB came up at once. Until the
+source caught up, the sink took more than the pass current and D sat at 0 V.
+The line is now driven by four source units as diode, fed with 4 uA by a 4:1
+copy in khasm_bias, and the output is valid 1.24 us after VDD reaches 1.71 V
+(same bench).
+
+Power-up rows with no load point
+--------------------------------
+The first run of rows power_up_peak and power_up_valid gave no value at any
+corner: without an ``at`` list the function deck had no load_pct, and
+ngspice stopped. Both rows now run at the function rows' own load points.
+
+Layout of the drawn core
+------------------------
+- khasm_ota: the first drawing carried metal1 along every source and drain
+  strip. The extra capacitance on F1, F2 and A took the full-scale phase
+  margin at fast_cold from 55.9 to 50.9 degrees, and to 47.7 degrees at OFS
+  code 31 (``loop`` bench on the first cut's channel with the OTA
+  extracted). The signal strips now keep local interconnect with a contact
+  under each via, and metal1 only where a strip meets a rail. F1's wiring fell
+  from 38 to 25 fF and the margins to 53.7 and 50.3 degrees. About 1.3
+  degrees of the remaining loss is the kit's model, which computes its
+  corner threshold shift from the finger's width once the device is split
+  into nf=1 units.
+- khasm_pass: with contacts along the whole of each strip, the pass gate
+  coupled 14.9 fF into D. That Miller capacitance cut the loop's crossover at
+  5% of full scale from 13.9 to 11.8 MHz at fast_cold. The contacts now cover
+  the middle fifth of each strip, which leaves 6.6 fF from G to D, and no strip
+  carries more than about 15 uA.
+
 Other blocks
 ------------
 - Buffer: a first stage with an NMOS mirror load gave 25 dB, and at 30 mV and
@@ -101,7 +156,13 @@ scale) to 1.37 V (fast_hot, 5%). Attempts, each run on the OTA with an ideal
    bottom at slow_cold is 0.35 V in the headroom bench, so the low margin went
    from -0.098 V to -0.038 V at slow_cold and from -0.007 V to +0.013 V at
    fast_cold; the OTA's gain at slow_cold, full scale, rose from 54 to 66 dB.
-   This is the design now.
+   This is the OTA now.
+5. The pass device three times wider (W/L 400) with I0 of 10 uA, the OTA
+   unchanged. The full-scale gate at slow_cold rose to 0.355 V and the 5% gate
+   at fast_hot fell to 1.33 V, so the low margin is +0.005 V at slow_cold and
+   the high margin -0.117 V at fast_hot; the OTA's gain at the fast_hot 5%
+   gate rose from 50 to 60 dB (``signoff run signoff/khasm.toml``,
+   schematic). Both margins still miss 0.1 V.
 
 The top of the span at fast_hot is the limit: with VDD at 1.71 V and 85 C,
 the fold source and the PMOS cascode need about 0.14 V each even in weak

@@ -163,10 +163,9 @@ def figures_headroom(folder):
         # drop on Rg at its nominal 500 ohm
         "ipass_100_ua": np.interp(0.1, load, v_rg) / 500 * 1e6,
         "outr_100_v": np.interp(0.1, load, outr),
-        # drain node of the pass device: across the pass device, the cascode and the i0 sink
+        # drain node of the pass device: across the pass device and the cascode
         "d_pass_100_v": np.interp(0.1, load, x - d),
         "d_cascode_100_v": np.interp(0.1, load, d - outr),
-        "d_sink_5_v": np.interp(0.005, load, d),
     }
 
 

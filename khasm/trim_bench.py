@@ -15,6 +15,10 @@ from khasm.spice_session import NgspiceSession, SpiceError
 ROOT = Path(__file__).resolve().parent.parent
 TRIM_CONDITIONS = {"temp": 27.0, "vdd": 1.8, "vrail": 1.3}
 
+# an untrimmed part with an offset of -2.5 mV reads its 10% point at the output floor,
+# so the figures before trim come from the 30% and 80% points
+PRETRIM_LOW_PCT = 30
+
 DECK = """Khasm trim bench
 .include {header}
 .include {netlist}
@@ -57,15 +61,17 @@ class SpiceChannel:
         return session.value("v(out)")
 
 
-def corner_line(channel, ofs_code, gain_code):
-    low = channel.read(trim.LOW_PCT, ofs_code, gain_code)
+def errors(low_pct, low, high):
+    """Input-referred offset in mV and gain error in percent of readings at low_pct and the 80% point."""
+    slope = (high - low) / ((trim.HIGH_PCT - low_pct) * trim.SHUNT_PER_PCT)
+    intercept = low / slope - low_pct * trim.SHUNT_PER_PCT
+    return intercept * 1e3, (slope / trim.NOMINAL_GAIN - 1) * 100
+
+
+def corner_errors(channel, ofs_code, gain_code, low_pct):
+    low = channel.read(low_pct, ofs_code, gain_code)
     high = channel.read(trim.HIGH_PCT, ofs_code, gain_code)
-    return trim.Line(ofs_code, low, high)
-
-
-def errors(line):
-    """Input-referred offset in mV and gain error in percent of one pair of readings."""
-    return line.intercept * 1e3, (line.slope / trim.NOMINAL_GAIN - 1) * 100
+    return errors(low_pct, low, high)
 
 
 def environment(name):
@@ -110,8 +116,8 @@ def trim_and_read(folder):
         trimming = trim.Trim(SpiceChannel(session, TRIM_CONDITIONS))
         trimmed = int(attempt(trimming))
         at_corner = SpiceChannel(session, corner)
-        pretrim = errors(corner_line(at_corner, trim.OFS_RESET, trim.GAIN_RESET))
-        after = errors(corner_line(at_corner, trimming.ofs_code, trimming.gain_code))
+        pretrim = corner_errors(at_corner, trim.OFS_RESET, trim.GAIN_RESET, PRETRIM_LOW_PCT)
+        after = corner_errors(at_corner, trimming.ofs_code, trimming.gain_code, trim.LOW_PCT)
 
     print(f"offset_mv = {after[0]:.6g}")
     print(f"gain_error_pct = {after[1]:.6g}")
@@ -127,7 +133,8 @@ def trim_swapped(folder):
     """Trim with the load current reversed; the procedure must stop and keep the reset codes."""
     log, session = open_session(folder)
     with log, session:
-        pretrim = errors(corner_line(SpiceChannel(session, TRIM_CONDITIONS), trim.OFS_RESET, trim.GAIN_RESET))
+        pretrim = corner_errors(SpiceChannel(session, TRIM_CONDITIONS), trim.OFS_RESET, trim.GAIN_RESET,
+                                PRETRIM_LOW_PCT)
         trimming = trim.Trim(SpiceChannel(session, TRIM_CONDITIONS, direction=-1))
         rejected = int(not attempt(trimming))
     at_reset = (trimming.ofs_code, trimming.gain_code) == (trim.OFS_RESET, trim.GAIN_RESET)

@@ -141,7 +141,6 @@ def test_headroom_window_and_margins(tmp_path):
     assert figures["ipass_100_ua"] == pytest.approx(100.0, rel=1e-6)
     assert figures["d_pass_100_v"] == pytest.approx(0.3, abs=1e-6)
     assert figures["d_cascode_100_v"] == pytest.approx(0.8 - 0.6, abs=1e-6)
-    assert figures["d_sink_5_v"] == pytest.approx(0.99, abs=1e-6)
 
 
 def test_headroom_takes_the_widest_window():

@@ -1,21 +1,43 @@
 import pytest
 
 from khasm import trim
-from khasm.trim_bench import SpiceChannel, errors
+from khasm.trim_bench import PRETRIM_LOW_PCT, SpiceChannel, corner_errors, errors
 
 
-def line_of(offset_v, gain):
-    low = gain * (trim.shunt_volts(trim.LOW_PCT) + offset_v)
+def readings(low_pct, offset_v, gain):
+    low = gain * (trim.shunt_volts(low_pct) + offset_v)
     high = gain * (trim.shunt_volts(trim.HIGH_PCT) + offset_v)
-    return trim.Line(0, low, high)
+    return low, high
 
 
-@pytest.mark.parametrize("offset_mv, gain_error_pct", [(0.3, 1.0), (-0.7, -0.5), (1.2, -2.0)])
-def test_errors_known_answer(offset_mv, gain_error_pct):
-    line = line_of(offset_mv * 1e-3, 24 * (1 + gain_error_pct / 100))
-    offset, gain_error = errors(line)
+@pytest.mark.parametrize("low_pct", [trim.LOW_PCT, PRETRIM_LOW_PCT])
+@pytest.mark.parametrize("offset_mv, gain_error_pct", [(0.3, 1.0), (-0.7, -0.5), (1.2, -2.0), (-2.5, 3.0)])
+def test_errors_known_answer(low_pct, offset_mv, gain_error_pct):
+    low, high = readings(low_pct, offset_mv * 1e-3, 24 * (1 + gain_error_pct / 100))
+    offset, gain_error = errors(low_pct, low, high)
     assert offset == pytest.approx(offset_mv, abs=1e-9)
     assert gain_error == pytest.approx(gain_error_pct, abs=1e-9)
+
+
+class Line:
+    """A channel with a straight transfer, read at any load."""
+
+    def __init__(self, offset_v, gain):
+        self.offset_v = offset_v
+        self.gain = gain
+        self.loads = []
+
+    def read(self, load_pct, ofs_code, gain_code):
+        self.loads.append(load_pct)
+        return self.gain * (trim.shunt_volts(load_pct) + self.offset_v)
+
+
+def test_corner_errors_read_the_points_asked_for():
+    channel = Line(-2.5e-3, 24 * 0.97)
+    offset, gain_error = corner_errors(channel, trim.OFS_RESET, trim.GAIN_RESET, PRETRIM_LOW_PCT)
+    assert channel.loads == [PRETRIM_LOW_PCT, trim.HIGH_PCT]
+    assert offset == pytest.approx(-2.5, abs=1e-9)
+    assert gain_error == pytest.approx(-3.0, abs=1e-9)
 
 
 class FakeSession:
