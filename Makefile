@@ -26,7 +26,7 @@ layout: $(LAYOUTS)
 # magic writes its generated device cells beside the layout, so every cell
 # is drawn afresh in a folder of its own
 .SECONDEXPANSION:
-build/layout/%.gds: layout/$$(notdir $$*).tcl env.sh
+build/layout/%.gds: layout/$$(notdir $$*).tcl layout/common.tcl env.sh
 	@rm -rf build/layout/$(notdir $*); mkdir -p build/layout/$(notdir $*)
 	$(ENV) cd build/layout/$(notdir $*) && magic -dnull -noconsole -rcfile $$KIT_MAGICRC \
 	    ../../../layout/$(notdir $*).tcl </dev/null >magic.log 2>&1

@@ -6,9 +6,10 @@ Khasm turns the supply current of a transmit power amplifier, sensed on a
 ADC. The transfer is 24 V/V of shunt voltage, so 0 to 100 mA gives 0 to 0.6 V,
 and the specified range runs from 5% to 100% of full scale. Offset and gain are
 trimmed in production through two 5-bit codes. The electrical results over
-corners and mismatch are tabulated in the README; every figure on this page
-comes from the same ``signoff run signoff/khasm.toml`` on the schematic
-netlists.
+corners and mismatch are tabulated in the README. Every figure on this page
+comes from one ``signoff run signoff/khasm.toml``, in which the drawn core
+(khasm_ota, khasm_pass, khasm_rarray) is simulated from its extracted layout
+and the other blocks from their schematics.
 
 Pins
 ----
@@ -84,9 +85,24 @@ VDD must come up before or with the sensed rail. The offset DAC's PMOS
 sources sit in a well tied to VDD with their drains at the Rg node, so with
 the rail up and VDD absent that junction conducts from the rail through Rg.
 With the rail at its corner value and VDD held at 0 V, the macro draws
-0.70 mA from the rail at tt and 1.03 mA at fast_hot. With VDD left open but
-for 1 Mohm of other load, the rail lifts VDD to 0.64 V at tt and 0.83 V at
-fast_hot (``sequence`` bench, schematic).
+SEQ_TT mA from the rail at tt and SEQ_FH mA at fast_hot. With VDD left open but
+for 1 Mohm of other load, the rail lifts VDD to VOPEN_TT V at tt and VOPEN_FH V at
+fast_hot (``sequence`` bench).
+
+Power-up and overload
+---------------------
+
+OUT is not valid while VDD ramps. With the supply and the rail ramped
+together over 10 us and no load current, OUT peaks at PEAK_MAX V at most
+(``function`` bench, all corners), and it stays within 1% of full scale of its
+final value from VALID_MAX us after VDD reaches 1.71 V at the latest. The
+ADC should ignore OUT for that time.
+
+Above full scale OUT follows 24 times the shunt voltage until the buffer's
+input range ends. For a 10 us overload from 50% of full scale, OUT reaches
+CLIP150 V at 150 mA and CLIP250 V at 250 mA at worst, and returns within 1% of
+full scale of its 50% value REC_MAX ns after the overload ends at worst
+(``overload`` bench, all corners).
 
 Curves
 ------
@@ -94,19 +110,23 @@ Curves
 .. figure:: response.png
 
    Small-signal response from the shunt voltage to OUT at 5% and 100% of full
-   scale at the five corners (``ac`` bench, schematic). At fast_hot and 5% the
-   low-frequency gain is 21.2 V/V, because the OTA runs short of gain where
-   the pass gate sits highest.
+   scale at the five corners (``ac`` bench). At fast_hot and 5% the
+   low-frequency gain is GAIN_FH V/V, because the OTA runs short of gain
+   where the pass gate sits highest.
 
 .. figure:: step.png
 
    OUT for a load step from 10 to 90 mA with 10 ns edges at the five corners
-   (``step`` bench, schematic).
+   (``step`` bench).
+
+.. figure:: core_layout.png
+
+   The drawn core: khasm_ota, khasm_pass and khasm_rarray, from left to right
+   (``make layout_plot``).
 
 Not yet characterised
 ---------------------
 
-The core is not drawn, so no figure comes from an extracted layout. The trim
-register, the channel's Python model and the trim yield over model samples
-are not built. ``signoff/pending`` lists these with the rows that are not
-met.
+The trim register, the channel's Python model and the trim yield over
+model samples are not built. ``signoff/pending`` lists these with the rows
+that are not met.

@@ -1,11 +1,12 @@
 Design failures
 ===============
 
-Each entry gives what failed, why, and what was done. Figures are from the
-schematic netlists: those of the current design from ``signoff run
-signoff/khasm.toml`` on this revision, earlier ones from ``signoff sim`` runs
-of the bench named in the entry, and the OTA attempts from plain ngspice runs
-of the OTA with an ideal 10 uA bias, as stated there. Where a limit is still
+Each entry gives what failed, why, and what was done. Figures of the current
+design are from ``signoff run signoff/khasm.toml`` on this revision, with the
+drawn core extracted and the other blocks schematic. Earlier ones are from
+``signoff sim`` runs of the bench named in the entry, on the schematic unless
+the entry says otherwise, and the first four OTA attempts from plain ngspice
+runs of the OTA with an ideal 10 uA bias, as stated there. Where a limit is still
 missed, every attempt at it is listed under its row.
 
 OTA gain stuck near 60 dB
@@ -167,21 +168,25 @@ scale) to 1.37 V (fast_hot, 5%). Attempts, each run on the OTA with an ideal
 The top of the span at fast_hot is the limit: with VDD at 1.71 V and 85 C,
 the fold source and the PMOS cascode need about 0.14 V each even in weak
 inversion, which caps the 70 dB span near 1.43 V against the 1.47 V that
-0.1 V of margin needs. The span reaches 1.21 V there today. Both rows and ota_gain stay pending with their
-figures. The binding rows that they protect hold at every corner: trimmed
-offset within 0.37 mV and trimmed gain error within 0.46% over 30 samples
-at each corner.
+0.1 V of margin needs. The span reaches 1.21 V there today. Both rows and
+ota_gain stay pending with their figures. The binding rows that they protect
+hold at every corner: trimmed offset within 0.42 mV and trimmed gain error
+within 0.28% over 30 samples at each corner, and the loop gain at 5% of full
+scale is 37.5 dB or more (``signoff run signoff/khasm.toml``, drawn core
+extracted).
 
 Bandwidth of a trimmed part at 5% of full scale
 -----------------------------------------------
-Row bandwidth_low_residual holds the 5% bandwidth with the DAC set to
--0.5 mV and -1.0 mV, as a part left with that residual offset would be. The
-loop's crossover follows the pass current, so at -1.0 mV the bandwidth falls
-to 1.3 to 2.9 MHz, and at -0.5 mV it is 3.7 MHz at the hot corners. No attempt
-has been made yet. The OTA alone cannot recover it: the loop's crossover
-scales with the pass device's transconductance, which is about eight times
-higher at full scale, so a faster OTA takes the full-scale phase margin below
-50 degrees before the 5% bandwidth gains much. A standing current in the pass device would hold it, but
-the current has to leave again below the taps, where the output sits at
-30 mV, too low for a current sink, so it needs a reference above VSS for
-Rout and a buffer that subtracts it.
+Rows bandwidth_low_residual and bandwidth_low_residual_1mv hold the 5%
+bandwidth with the DAC set to -0.5 mV and -1.0 mV, as a part left with that
+residual offset would be. On the first cut the loop's crossover followed the
+pass current, so the bandwidth fell to 3.7 MHz at -0.5 mV and to 1.3 to
+2.9 MHz at -1.0 mV at the hot corners. Attempts:
+
+1. A standing current I0 in the pass device (10 uA, sourced into X and sunk
+   again at D below an output cascode). The loop no longer depends on the
+   residual, and row bandwidth_low_residual is met, at 5.67 MHz worst
+   (fast_hot). At -1.0 mV the channel reaches only 2.52 to 3.73 MHz. The
+   ``ac`` bench's chain figures show why: the loop gives 5.5 to 7.0 MHz and the
+   D node 11 to 16 MHz, but the buffer, with OUT at 6 mV, gives 3.2 to
+   5.4 MHz (``signoff run signoff/khasm.toml``, drawn core extracted).

@@ -58,13 +58,19 @@ def figures_buffer(folder):
     return loop_figures(freq, gain)
 
 
-def figures_step(folder):
-    time, (out, vsh) = measure.read_wrdata(folder / "step.txt", 2)
+def pulse(time, vsh):
+    """Start and end of the one pulse of the shunt voltage, with the last samples before each edge."""
     middle = (vsh.min() + vsh.max()) / 2
     above = vsh > middle
     edges = np.nonzero(np.diff(above.astype(int)))[0]
     if len(edges) != 2 or not above[edges[0] + 1] or above[edges[1] + 1]:
         raise measure.MeasureError("the load does not step up once and down once")
+    return edges
+
+
+def figures_step(folder):
+    time, (out, vsh) = measure.read_wrdata(folder / "step.txt", 2)
+    edges = pulse(time, vsh)
     t_rise, t_fall = time[edges[0]], time[edges[1]]
     first = time < t_fall
     low = measure.mean_after(time[time < t_rise], out[time < t_rise], 0.8 * t_rise)
@@ -114,11 +120,7 @@ def figures_function(folder):
 
 def figures_overload(folder):
     time, (out, vsh) = measure.read_wrdata(folder / "overload.txt", 2)
-    middle = (vsh.min() + vsh.max()) / 2
-    above = vsh > middle
-    edges = np.nonzero(np.diff(above.astype(int)))[0]
-    if len(edges) != 2 or not above[edges[0] + 1] or above[edges[1] + 1]:
-        raise measure.MeasureError("the overload does not start once and end once")
+    edges = pulse(time, vsh)
     t_start, t_end = time[edges[0]], time[edges[1]]
     before = measure.mean_after(time[time < t_start], out[time < t_start], 0.8 * t_start)
     during = (time > t_start) & (time < t_end)

@@ -1,29 +1,5 @@
-# load reopens a cell left by an earlier run and paints over it
-foreach stale [glob -nocomplain *.mag] {file delete $stale}
-load khasm_pass
-box values 0 0 0 0
-
-proc um {value} {return [format %.3fum $value]}
-
-proc rect {layer x1 y1 x2 y2} {
-    box values [um [expr {min($x1, $x2)}]] [um [expr {min($y1, $y2)}]] \
-        [um [expr {max($x1, $x2)}]] [um [expr {max($y1, $y2)}]]
-    paint $layer
-}
-
-proc pin {name layer x1 y1 x2 y2} {
-    rect $layer $x1 $y1 $x2 $y2
-    label $name c $layer
-    port make
-}
-
-# the generator puts the lower left corner of its guard ring's centre line
-# at the box
-proc place {name device x y halfwidth halfheight args} {
-    set corner [list [um [expr {$x - $halfwidth}]] [um [expr {$y - $halfheight}]]]
-    box values {*}$corner {*}$corner
-    magic::gencell sky130::$device $name {*}$args
-}
+source [file join [file dirname [info script]] common.tcl]
+start khasm_pass
 
 # via1 on a 0.23 um strip needs a wider metal1 pad (via.5a)
 proc via {x y} {

@@ -5,12 +5,15 @@ import re
 import subprocess
 import sys
 import tomllib
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "crossings/khasm_crossings.toml"
 RESULTS = ROOT / "crossings" / "results.rst"
 BENCHES = ["loop", "ac", "buffer", "headroom"]
+WORKERS = 3
+CORES_EACH = 2
 ROW = re.compile(r"^row (\S+), (met|missed)( on the \w+)?: (.+)$")
 
 
@@ -38,11 +41,23 @@ def parse_rows(text):
 
 
 def run(bench, corner):
-    result = subprocess.run(["signoff", "sim", CONFIG, bench, "--corner", corner],
+    # every run needs a folder of its own, because signoff empties it first
+    out = f"build/crossings/{corner}/{bench}"
+    result = subprocess.run(["signoff", "sim", CONFIG, bench, "--corner", corner, "-j", str(CORES_EACH), "--out", out],
                             cwd=ROOT, capture_output=True, text=True)
     if result.returncode != 0:
         raise CrossingError(f"{bench} at {corner} exited {result.returncode}: {result.stderr.strip()[-300:]}")
     return parse_rows(result.stdout)
+
+
+def attempt(job):
+    corner, bench = job
+    try:
+        rows = run(bench, corner)
+    except CrossingError as error:
+        return corner, bench, None, str(error)
+    print(f"{corner} {bench}: {sum(verdict == 'missed' for _, verdict, _ in rows)} missed", flush=True)
+    return corner, bench, rows, None
 
 
 def table(results):
@@ -71,18 +86,18 @@ def table(results):
 
 
 def main():
+    jobs = [(corner, bench) for corner in crossing_corners() for bench in BENCHES]
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        outcomes = list(pool.map(attempt, jobs))
+
     results = []
     failures = []
-    for corner in crossing_corners():
-        for bench in BENCHES:
-            try:
-                rows = run(bench, corner)
-            except CrossingError as error:
-                failures.append(str(error))
-                results.append((corner, bench, "(run)", "missed", "the run failed"))
-                continue
+    for corner, bench, rows, failure in outcomes:
+        if failure is not None:
+            failures.append(failure)
+            results.append((corner, bench, "(run)", "missed", "the run failed"))
+        else:
             results += [(corner, bench, *row) for row in rows]
-            print(f"{corner} {bench}: {sum(verdict == 'missed' for _, verdict, _ in rows)} missed", flush=True)
     RESULTS.write_text(table(results))
     for failure in failures:
         print(f"crossings: {failure}", file=sys.stderr)

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Datasheet curves from the runs of the last `signoff run` (schematic netlists)."""
+"""Datasheet curves from the runs of the last `signoff run signoff/khasm.toml`."""
 
 import sys
 from pathlib import Path
@@ -22,7 +22,7 @@ def response(axes):
     for corner in CORNERS:
         for load in (5, 100):
             path = RUNS / "ac" / f"{corner}_load_pct_{load}" / "ac.txt"
-            freq, (out, vsh) = measure.read_wrdata(path, 2)
+            freq, (out, vsh, *_) = measure.read_wrdata(path, 5)
             gain = 20 * np.log10(np.abs(out / vsh))
             axes.semilogx(freq, gain, label=f"{corner}, {load}%", linestyle="-" if load == 5 else "--")
     axes.set_xlabel("frequency (Hz)")
