@@ -123,6 +123,20 @@ Layout of the drawn core
   the middle fifth of each strip, which leaves 6.6 fF from G to D, and no strip
   carries more than about 15 uA.
 
+Misses at the crossings
+-----------------------
+``make crossings`` ran the loop, ac, buffer and headroom benches at ten
+crossings (``crossings/results.rst``, drawn core extracted). Every binding row
+holds there. The full-scale margin is lowest at sf and tt, -40 C, 1.71 V and
+rail 1.5 V: 54.5 and 54.7 degrees, and 52.7 and 52.8 degrees at OFS code 31.
+Ten rows of the design's own miss:
+
+- bandwidth_low_residual_1mv at nine crossings, from 0.97 MHz (sf, -40 C,
+  rail 1.5 V, where the buffer gives 1.1 MHz at OUT = 6 mV) to 3.43 MHz. It
+  stays listed with the five corners' figures; its attempts are below.
+- gate_headroom_high at tt, 85 C, rail 1.5 V: 0.061 V against 0.1 V, the same
+  top-of-swing limit as at fast_hot. It stays listed.
+
 Other blocks
 ------------
 - Buffer: a first stage with an NMOS mirror load gave 25 dB, and at 30 mV and

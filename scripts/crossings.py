@@ -45,9 +45,18 @@ def run(bench, corner):
     out = f"build/crossings/{corner}/{bench}"
     result = subprocess.run(["signoff", "sim", CONFIG, bench, "--corner", corner, "-j", str(CORES_EACH), "--out", out],
                             cwd=ROOT, capture_output=True, text=True)
-    if result.returncode != 0:
-        raise CrossingError(f"{bench} at {corner} exited {result.returncode}: {result.stderr.strip()[-300:]}")
-    return parse_rows(result.stdout)
+    return judged(result.returncode, result.stdout, result.stderr)
+
+
+def judged(returncode, stdout, stderr):
+    """Rows of a finished run; signoff sim exits 1 where a row is missed, and that run still counts."""
+    if returncode not in (0, 1):
+        raise CrossingError(f"exited {returncode}: {stderr.strip()[-300:]}")
+    rows = parse_rows(stdout)
+    missed = any(verdict == "missed" for _, verdict, _ in rows)
+    if missed != (returncode == 1):
+        raise CrossingError(f"exited {returncode} with {'a' if missed else 'no'} missed row: {stderr.strip()[-300:]}")
+    return rows
 
 
 def attempt(job):
@@ -55,7 +64,7 @@ def attempt(job):
     try:
         rows = run(bench, corner)
     except CrossingError as error:
-        return corner, bench, None, str(error)
+        return corner, bench, None, f"{bench} at {corner}: {error}"
     print(f"{corner} {bench}: {sum(verdict == 'missed' for _, verdict, _ in rows)} missed", flush=True)
     return corner, bench, rows, None
 

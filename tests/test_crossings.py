@@ -33,3 +33,17 @@ def test_table_counts_misses():
     text = crossings.table([("fs_cold", "ac", "bandwidth", "missed", "3.3 MHz"),
                             ("fs_cold", "loop", "pm_sense_loop", "met", "58 deg")])
     assert "2 rows judged, 1 missed." in text
+
+
+def test_a_run_with_a_missed_row_exits_1_and_counts():
+    rows = crossings.judged(1, RUN, "")
+    assert [verdict for _, verdict, _ in rows] == ["met", "missed"]
+
+
+def test_an_exit_that_disagrees_with_the_rows_fails():
+    with pytest.raises(crossings.CrossingError):
+        crossings.judged(0, RUN, "")
+    with pytest.raises(crossings.CrossingError):
+        crossings.judged(1, RUN.replace("missed on", "met on"), "")
+    with pytest.raises(crossings.CrossingError):
+        crossings.judged(2, RUN, "SIGNOFF ERROR")
