@@ -58,6 +58,21 @@ def figures_buffer(folder):
     return loop_figures(freq, gain)
 
 
+def figures_buffer_ac(folder):
+    _, (out_dc, tap_dc) = measure.read_wrdata(folder / "buffer_op.txt", 2)
+    freq, (out, tap) = measure.read_wrdata(folder / "buffer_ac.txt", 2)
+    response = out / tap
+    # the -3 dB point is relative to the first point, so a buffer that does not follow stops here
+    if not 0.9 < abs(response[0]) < 1.1:
+        raise measure.MeasureError(f"the buffer's low-frequency gain is {abs(response[0]):.3g}, not 1")
+    magnitude = np.abs(response)
+    return {
+        "bw_mhz": measure.bandwidth(freq, response) / 1e6,
+        "peak_db": 20 * math.log10(magnitude.max() / magnitude[0]),
+        "error_uv": (out_dc[0] - tap_dc[0]) * 1e6,
+    }
+
+
 def pulse(time, vsh):
     """Start and end of the one pulse of the shunt voltage, with the last samples before each edge."""
     middle = (vsh.min() + vsh.max()) / 2
@@ -187,6 +202,7 @@ BENCHES = {
     "ac": figures_ac,
     "loop": figures_loop,
     "buffer": figures_buffer,
+    "buffer_ac": figures_buffer_ac,
     "step": figures_step,
     "supply": figures_supply,
     "noise": figures_noise,

@@ -157,3 +157,39 @@ def test_headroom_without_gain_fails(tmp_path):
     write_columns(tmp_path / "headroom_loop.txt", load, load, load, load, load, load)
     ota_sweeps(tmp_path, lambda v: np.full_like(v, 100.0))
     assert post.main(["post", "headroom", str(tmp_path)]) == 1
+
+
+def buffer_run(tmp_path, response, out_dc=6.05e-3, tap_dc=6e-3):
+    freq = np.logspace(3, math.log10(2e9), 250)
+    write_columns(tmp_path / "buffer_op.txt", np.array([1.0]), [out_dc], [tap_dc])
+    write_columns(tmp_path / "buffer_ac.txt", freq, response(1j * freq), np.ones(len(freq)) + 0j)
+
+
+def test_buffer_ac_single_pole(tmp_path):
+    buffer_run(tmp_path, lambda s: 1 / (1 + s / 12e6))
+    figures = post.figures_buffer_ac(tmp_path)
+    assert figures["bw_mhz"] == pytest.approx(12.0, rel=0.01)
+    assert figures["peak_db"] == pytest.approx(0.0, abs=1e-6)
+    assert figures["error_uv"] == pytest.approx(50.0, abs=1e-6)
+
+
+def test_buffer_ac_peaking_and_negative_error(tmp_path):
+    # two poles with q = 1 at 10 MHz: 1.25 dB of peaking, -3 dB at 1.272 f0
+    buffer_run(tmp_path, lambda s: 1 / (1 + s / 10e6 + (s / 10e6) ** 2), out_dc=5.9e-3)
+    figures = post.figures_buffer_ac(tmp_path)
+    assert figures["bw_mhz"] == pytest.approx(10 * math.sqrt(0.5 + math.sqrt(1.25)), rel=0.01)
+    assert figures["peak_db"] == pytest.approx(20 * math.log10(1 / math.sqrt(0.75)), abs=0.02)
+    assert figures["error_uv"] == pytest.approx(-100.0, abs=1e-6)
+
+
+def test_buffer_ac_rejects_a_buffer_that_does_not_follow(tmp_path):
+    buffer_run(tmp_path, lambda s: 0.5 / (1 + s / 12e6))
+    assert post.main(["post", "buffer_ac", str(tmp_path)]) == 1
+
+
+def test_buffer_ac_missing_or_garbled_operating_point_fails(tmp_path):
+    buffer_run(tmp_path, lambda s: 1 / (1 + s / 12e6))
+    (tmp_path / "buffer_op.txt").unlink()
+    assert post.main(["post", "buffer_ac", str(tmp_path)]) == 1
+    (tmp_path / "buffer_op.txt").write_text("1 0.006 1 garbled\n")
+    assert post.main(["post", "buffer_ac", str(tmp_path)]) == 1
