@@ -8,7 +8,7 @@ vrail rail 0 {vrail}
 vtap tap_src 0 dc {6m*load_pct} ac 1
 rtap tap_src inp 15k
 
-xbias vdd 0 ib_ota ib_buf ib_dacp ib_dacn khasm_bias
+xbias vdd 0 ib_ota ib_buf nb ib_dacn khasm_bias
 xdut inp out out vdd 0 ib_buf khasm_buf
 
 * adc sampling capacitor
