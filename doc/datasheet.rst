@@ -85,24 +85,25 @@ VDD must come up before or with the sensed rail. The offset DAC's PMOS
 sources sit in a well tied to VDD with their drains at the Rg node, so with
 the rail up and VDD absent that junction conducts from the rail through Rg.
 With the rail at its corner value and VDD held at 0 V, the macro draws
-SEQ_TT mA from the rail at tt and SEQ_FH mA at fast_hot. With VDD left open but
-for 1 Mohm of other load, the rail lifts VDD to VOPEN_TT V at tt and VOPEN_FH V at
+0.79 mA from the rail at tt and 1.14 mA at fast_hot. With VDD left open but
+for 1 Mohm of other load, the rail lifts VDD to 0.66 V at tt and 0.88 V at
 fast_hot (``sequence`` bench).
 
 Power-up and overload
 ---------------------
 
 OUT is not valid while VDD ramps. With the supply and the rail ramped
-together over 10 us and no load current, OUT peaks at PEAK_MAX V at most
+together over 10 us and no load current, OUT peaks at 1.65 V at most
 (``function`` bench, all corners), and it stays within 1% of full scale of its
-final value from VALID_MAX us after VDD reaches 1.71 V at the latest. The
+final value from 1.41 us after VDD reaches 1.71 V at the latest. The
 ADC should ignore OUT for that time.
 
 Above full scale OUT follows 24 times the shunt voltage until the buffer's
-input range ends. For a 10 us overload from 50% of full scale, OUT reaches
-CLIP150 V at 150 mA and CLIP250 V at 250 mA at worst, and returns within 1% of
-full scale of its 50% value REC_MAX ns after the overload ends at worst
-(``overload`` bench, all corners).
+input range ends. For a 10 us overload from 50% of full scale, OUT peaks at
+1.13 V at 150 mA (0.9 V steady, the rest is the overshoot of the step) and at
+1.34 V at 250 mA at worst. It returns within 1% of full scale of its 50%
+value 189 ns after the overload ends at worst (``overload`` bench, all
+corners).
 
 Curves
 ------
@@ -111,13 +112,15 @@ Curves
 
    Small-signal response from the shunt voltage to OUT at 5% and 100% of full
    scale at the five corners (``ac`` bench). At fast_hot and 5% the
-   low-frequency gain is GAIN_FH V/V, because the OTA runs short of gain
+   low-frequency gain is 23.6 V/V, because the OTA runs short of gain
    where the pass gate sits highest.
 
 .. figure:: step.png
 
    OUT for a load step from 10 to 90 mA with 10 ns edges at the five corners
-   (``step`` bench).
+   (``step`` bench). OUT overshoots by 33% to 38% of full scale on the rising
+   edge while the buffer recovers from slewing, and settles to 1% within
+   112 ns. The overshoot is an open item.
 
 .. figure:: core_layout.png
 

@@ -128,9 +128,12 @@ the channel existed; R10 and R11 were simulated here, and both cases held.
      - high
      - The 5% chain is budgeted as the product of the loop, D, OUTR and
        buffer poles at the residual's own currents. -0.5 mV is held by row
-       bandwidth_low_residual and -1.0 mV by its own row.
+       bandwidth_low_residual and -1.0 mV by its own row. The buffer's
+       Miller capacitor goes to its fold node and its output stage runs at
+       40 uA, so its loop no longer rests on the output device near 0 V.
      - ``ac`` prints loop_mhz, d_mhz and buffer_mhz next to bw_mhz; rows
-       bandwidth_low_residual and bandwidth_low_residual_1mv.
+       bandwidth_low_residual and bandwidth_low_residual_1mv; the
+       ``buffer_ac`` bench at OUT = 6 mV (row buffer_bandwidth_near_zero).
    * - R14
      - The wider pass device and I0 move the pass gate by only tens of mV, so
        it stays outside the span where the OTA holds 70 dB.

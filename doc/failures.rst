@@ -128,12 +128,14 @@ Misses at the crossings
 ``make crossings`` ran the loop, ac, buffer and headroom benches at ten
 crossings (``crossings/results.rst``, drawn core extracted). Every binding row
 holds there. The full-scale margin is lowest at sf and tt, -40 C, 1.71 V and
-rail 1.5 V: 54.5 and 54.7 degrees, and 52.7 and 52.8 degrees at OFS code 31.
-Ten rows of the design's own miss:
+rail 1.5 V: 54.7 and 54.9 degrees, and 52.8 degrees at OFS code 31. Two rows
+of the design's own miss:
 
-- bandwidth_low_residual_1mv at nine crossings, from 0.97 MHz (sf, -40 C,
-  rail 1.5 V, where the buffer gives 1.1 MHz at OUT = 6 mV) to 3.43 MHz. It
-  stays listed with the five corners' figures; its attempts are below.
+- bandwidth_low_residual_1mv at sf, -40 C, rail 1.5 V: 3.42 MHz. Slow NMOS
+  devices at -40 C leave the buffer's first stage the least transconductance
+  at OUT = 6 mV. The row is met at the five sign-off corners and the nine
+  other crossings, from 4.62 MHz up. Before the buffer of the next entry the
+  same crossing gave 0.97 MHz, and nine crossings missed.
 - gate_headroom_high at tt, 85 C, rail 1.5 V: 0.061 V against 0.1 V, the same
   top-of-swing limit as at fast_hot. It stays listed.
 
@@ -203,4 +205,68 @@ pass current, so the bandwidth fell to 3.7 MHz at -0.5 mV and to 1.3 to
    (fast_hot). At -1.0 mV the channel reaches only 2.52 to 3.73 MHz. The
    ``ac`` bench's chain figures show why: the loop gives 5.5 to 7.0 MHz and the
    D node 11 to 16 MHz, but the buffer, with OUT at 6 mV, gives 3.2 to
-   5.4 MHz (``signoff run signoff/khasm.toml``, drawn core extracted).
+   5.4 MHz (``signoff run signoff/khasm.toml`` of the previous revision,
+   drawn core extracted).
+2. A buffer that keeps its loop near 0 V (below). In the channel it now gives
+   29 to 50 MHz at OUT = 6 mV, and row bandwidth_low_residual_1mv is met at
+   every corner, at 4.90 MHz worst (slow_cold; ``signoff sim
+   signoff/khasm.toml ac`` at the five corners, drawn core extracted).
+
+Buffer near 0 V
+---------------
+At 6 mV and 85 C the old buffer's output device (nfet_01v8_lvt, 200 uA) had a
+gain of 0.055, the Miller capacitor loaded the first stage's output N1 with
+0.6 pF, and the closed-loop bandwidth was 2.4 MHz. Figures below are the
+buffer bench's crossover and phase margin at fast_hot, at OUT = 6 mV unless
+stated (``signoff sim signoff/khasm.toml buffer``, schematic):
+
+1. Output stage cut to 50 uA, Miller capacitor kept: 3.5 MHz, but 32 deg at
+   600 mV, because Cc still loaded N1.
+2. Cc moved to the fold node F2, output stage at 200 and at 50 uA: 4.7 and
+   7.0 MHz, with 50 and 9 deg at 600 mV.
+3. Tail at 120 uA and wider cascodes: 9 to 13 MHz, 25 to 48 deg at 600 mV. The
+   cascode gate, biased through a resistor, put a pole near 10 MHz.
+4. A source follower driving a large output device: 17.4 MHz and 60 deg, but at
+   slow_cold N1 reached 1.41 V, the PMOS load went into triode and the first
+   stage's gain fell to about 200. Dropped.
+5. A cascoded PMOS mirror with an lvt mirror device: a cascode fell into
+   triode and the offset reached -1.2 mV. A regular-vt mirror device fixed it.
+6. A regular-vt output device at 50 uA with Cc on F2: 16 to 19 MHz and 53 deg
+   or more, but |1 + L| fell to 0.17 at slow_cold and OUT = 100 mV, a gain
+   margin of 1.4 dB at 168 MHz from the inner loop N1, output device, OUT, Cc,
+   F2, N1. The phase margin alone did not show it. Capacitance on N1, a
+   resistor in series with Cc, and Cc split between F2 and the cascode source
+   each failed to damp it.
+7. The design now: Cc of 1.9 pF into F2, a 40 uA output stage with a
+   regular-vt nfet_01v8 of W 40, 120 uA of tail, 120 uA fold sinks, narrow
+   60 uA cascodes so that their drain capacitance stays off N1, and a
+   cascoded regular-vt PMOS mirror with its own bias diode. At 6 mV it gives
+   16.8 to 34 MHz of crossover with 54.5 deg or more at every corner, and a
+   closed-loop bandwidth of 26 MHz at 85 C. OUT follows TAP within a
+   constant of up to 0.26 mV (slow_cold), which the trim removes, plus 161 uV
+   of spread from 5 to 630 mV. Settling at fast_hot rose from 75 to about
+   107 ns, because the rising slew is now 40 uA into the load.
+
+Overshoot of the load step
+--------------------------
+With the buffer above, OUT overshoots by 33% to 38% of full scale on the
+rising 10% to 90% step, against none on the first cut. While OUT slews at
+40 uA into the 2 pF load and Cc, the first stage's output N1 and the fold
+node F2 fall to about 20 mV, and they need some 20 ns to recover once OUT
+reaches the tap (``step`` bench at tt rerun with N1 and F2 saved). Settling
+still meets its row, at 112 ns worst (fast_hot). The design's own row
+step_overshoot (10% of full scale) stays listed. Attempts:
+
+1. Output stage at 80 uA: the overshoot at fast_hot and slow_hot fell to under
+   1% of full scale, but slow_cold still peaked at 0.65 V (18%), and the
+   crossover at OUT = 6 mV fell to 10.9 to 11.9 MHz at 85 C, under row
+   buffer_crossover_near_zero. At 60 uA the overshoot came back in full
+   (``signoff sim`` of the step and buffer benches at fast_hot, slow_hot and
+   slow_cold).
+
+The same collapse raises OUT's peak during the supply ramp, from 0.83 V to
+1.65 V at slow_cold (row power_up_peak).
+
+Near 0 V no pull-down at OUT can have a local gain above about
+(exp(V/Ut) - 1)/n, some 0.15 at 6 mV and 85 C, so the crossover there has to
+come from the first stage's transconductance over the capacitance on N1.

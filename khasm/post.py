@@ -93,7 +93,13 @@ def figures_step(folder):
     low_end = measure.mean_after(time, out, time[-1] - 0.2 * (time[-1] - t_fall))
     rise = measure.settling_time(time[first], out[first], t_rise, low, high)
     fall = measure.settling_time(time, out, t_fall, high, low_end)
-    return {"settle_ns": max(rise, fall) * 1e9, "settle_rise_ns": rise * 1e9, "settle_fall_ns": fall * 1e9}
+    overshoot = max(out[first].max() - high, low_end - out[time >= t_fall].min())
+    return {
+        "settle_ns": max(rise, fall) * 1e9,
+        "settle_rise_ns": rise * 1e9,
+        "settle_fall_ns": fall * 1e9,
+        "overshoot_pct_fs": overshoot / FULL_SCALE * 100,
+    }
 
 
 def figures_supply(folder):

@@ -19,6 +19,18 @@ def step_run(tmp_path, tau_rise, tau_fall):
     return post.figures_step(tmp_path)
 
 
+def test_step_overshoot_on_either_edge(tmp_path):
+    time = np.linspace(0, 9e-6, 90001)
+    vsh = np.where((time >= 3e-6) & (time < 6e-6), 22.5e-3, 2.5e-3)
+    base = np.where((time >= 3e-6) & (time < 6e-6), 0.54, 0.06)
+    bump_up = 0.12 * np.exp(-(((time - 3.1e-6) / 20e-9) ** 2))
+    write_columns(tmp_path / "step.txt", time, base + bump_up, vsh)
+    assert post.figures_step(tmp_path)["overshoot_pct_fs"] == pytest.approx(20.0, abs=0.1)
+    bump_down = 0.06 * np.exp(-(((time - 6.1e-6) / 20e-9) ** 2))
+    write_columns(tmp_path / "step.txt", time, base - bump_down, vsh)
+    assert post.figures_step(tmp_path)["overshoot_pct_fs"] == pytest.approx(10.0, abs=0.1)
+
+
 def test_step_takes_the_slower_edge_in_both_orders(tmp_path):
     slow_rise = step_run(tmp_path, 40e-9, 10e-9)
     assert slow_rise["settle_ns"] == pytest.approx(40 * math.log(100), rel=0.02)
