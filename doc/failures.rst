@@ -134,7 +134,7 @@ of the design's own miss:
 - bandwidth_low_residual_1mv at sf, -40 C, rail 1.5 V: 3.42 MHz. Slow NMOS
   devices at -40 C leave the buffer's first stage the least transconductance
   at OUT = 6 mV. The row is met at the five sign-off corners and the nine
-  other crossings, from 4.62 MHz up. Before the buffer of the next entry the
+  other crossings, from 4.62 MHz up. Before the buffer of "Buffer near 0 V" the
   same crossing gave 0.97 MHz, and nine crossings missed.
 - gate_headroom_high at tt, 85 C, rail 1.5 V: 0.061 V against 0.1 V, the same
   top-of-swing limit as at fast_hot. It stays listed.
