@@ -67,15 +67,16 @@ class Line:
     ofs_code: int
     low: float
     high: float
+    low_pct: float = LOW_PCT
 
     @property
     def slope(self):
-        return (self.high - self.low) / ((HIGH_PCT - LOW_PCT) * SHUNT_PER_PCT)
+        return (self.high - self.low) / ((HIGH_PCT - self.low_pct) * SHUNT_PER_PCT)
 
     @property
     def intercept(self):
         """Input-referred offset at zero current, DAC correction included."""
-        return self.low / self.slope - LOW_PCT * SHUNT_PER_PCT
+        return self.low / self.slope - self.low_pct * SHUNT_PER_PCT
 
 
 def shunt_volts(load_pct):

@@ -63,9 +63,8 @@ class SpiceChannel:
 
 def errors(low_pct, low, high):
     """Input-referred offset in mV and gain error in percent of readings at low_pct and the 80% point."""
-    slope = (high - low) / ((trim.HIGH_PCT - low_pct) * trim.SHUNT_PER_PCT)
-    intercept = low / slope - low_pct * trim.SHUNT_PER_PCT
-    return intercept * 1e3, (slope / trim.NOMINAL_GAIN - 1) * 100
+    line = trim.Line(0, low, high, low_pct)
+    return line.intercept * 1e3, (line.slope / trim.NOMINAL_GAIN - 1) * 100
 
 
 def corner_errors(channel, ofs_code, gain_code, low_pct):
