@@ -4,10 +4,12 @@ K {}
 V {}
 S {}
 E {}
-T {rg and rout from one 5.73 um unit, with a fine string for the gain taps} -500 -460 0 0 0.4 0.4 {}
-T {rg and rout units 5.73 x 7.545, 500 ohm each, wide so that the head resistance matches} -40 -300 0 0 0.2 0.2 {}
-T {in the layout rg sits mid-row and the rout units alternate ends of the string} -40 -270 0 0 0.2 0.2 {}
-T {rg} -40 50 0 0 0.2 0.2 {}
+T {rg in four units and rout from one 5.73 um unit, with a fine string for the gain taps} -500 -460 0 0 0.4 0.4 {}
+T {rg and rout units 5.73 x 7.545, 500 ohm each, wide so that the head resistance matches}
+T {rg1 alone sets the 100 mA range, rg1 to rg4 in series the 400 mA range} -40 -360 0 0 0.2 0.2 {} -40 -300 0 0 0.2 0.2 {}
+T {in the layout rg1 sits mid-row, rg2 to rg4 share its centroid, and the rout units alternate ends of the string} -40 -270 0 0 0.2 0.2 {}
+T {rg1} -40 50 0 0 0.2 0.2 {}
+T {rg2 to rg4} -40 190 0 0 0.2 0.2 {}
 T {rout below t0} 260 50 0 0 0.2 0.2 {}
 T {fine string} 1060 50 0 0 0.2 0.2 {}
 T {31 units 1.41 x 3.12 (1 kohm each) across rc24 and rc25 make that pair 31/16 unit} 700 -220 0 0 0.2 0.2 {}
@@ -18,14 +20,27 @@ N 700 -70 700 0 {lab=CM}
 N 700 0 700 70 {lab=CM}
 N 700 0 760 0 {lab=CM}
 C {iopin.sym} -500 -300 0 0 {name=p1 lab=SP}
-C {iopin.sym} -500 -260 0 0 {name=p2 lab=X}
+C {iopin.sym} -500 -260 0 0 {name=p2 lab=X1}
+C {iopin.sym} -500 -100 0 0 {name=p6 lab=X4}
 C {iopin.sym} -500 -220 0 0 {name=p3 lab=OUTR}
 C {iopin.sym} -500 -180 0 0 {name=p4 lab=T[0..31]}
 C {iopin.sym} -500 -140 0 0 {name=p5 lab=VSS}
-C {sky130_fd_pr/res_high_po_5p73.sym} 0 0 0 0 {name=RG L=7.545 model=res_high_po_5p73 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_5p73.sym} 0 0 0 0 {name=RG1 L=7.545 model=res_high_po_5p73 spiceprefix=X mult=1}
 C {lab_pin.sym} 0 -30 0 0 {name=l1 lab=SP}
-C {lab_pin.sym} 0 30 0 0 {name=l2 lab=X}
+C {lab_pin.sym} 0 30 0 0 {name=l2 lab=X1}
 C {lab_pin.sym} -20 0 0 0 {name=l3 lab=VSS}
+C {sky130_fd_pr/res_high_po_5p73.sym} 0 140 0 0 {name=RG2 L=7.545 model=res_high_po_5p73 spiceprefix=X mult=1}
+C {lab_pin.sym} 0 110 0 0 {name=l23 lab=X1}
+C {lab_pin.sym} 0 170 0 0 {name=l24 lab=G2}
+C {lab_pin.sym} -20 140 0 0 {name=l25 lab=VSS}
+C {sky130_fd_pr/res_high_po_5p73.sym} 120 140 0 0 {name=RG3 L=7.545 model=res_high_po_5p73 spiceprefix=X mult=1}
+C {lab_pin.sym} 120 110 0 0 {name=l26 lab=G2}
+C {lab_pin.sym} 120 170 0 0 {name=l27 lab=G3}
+C {lab_pin.sym} 100 140 0 0 {name=l28 lab=VSS}
+C {sky130_fd_pr/res_high_po_5p73.sym} 240 140 0 0 {name=RG4 L=7.545 model=res_high_po_5p73 spiceprefix=X mult=1}
+C {lab_pin.sym} 240 110 0 0 {name=l29 lab=G3}
+C {lab_pin.sym} 240 170 0 0 {name=l30 lab=X4}
+C {lab_pin.sym} 220 140 0 0 {name=l31 lab=VSS}
 C {sky130_fd_pr/res_high_po_5p73.sym} 300 0 0 0 {name=RC[23:1] L=7.545 model=res_high_po_5p73 spiceprefix=X mult=1}
 C {lab_pin.sym} 300 -30 0 0 {name=l4 lab=T0,C[22..1]}
 C {lab_pin.sym} 300 30 0 0 {name=l5 lab=C[22..1],VSS}
