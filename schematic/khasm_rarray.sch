@@ -5,8 +5,8 @@ V {}
 S {}
 E {}
 T {rg in four units and rout from one 5.73 um unit, with a fine string for the gain taps} -500 -460 0 0 0.4 0.4 {}
-T {rg and rout units 5.73 x 7.545, 500 ohm each, wide so that the head resistance matches}
-T {rg1 alone sets the 100 mA range, rg1 to rg4 in series the 400 mA range} -40 -360 0 0 0.2 0.2 {} -40 -300 0 0 0.2 0.2 {}
+T {rg and rout units 5.73 x 7.545, 500 ohm each, wide so that the head resistance matches} -40 -300 0 0 0.2 0.2 {}
+T {rg1 alone sets the 100 mA range, rg1 to rg4 in series the 400 mA range} -40 -360 0 0 0.2 0.2 {}
 T {in the layout rg1 sits mid-row, rg2 to rg4 share its centroid, and the rout units alternate ends of the string} -40 -270 0 0 0.2 0.2 {}
 T {rg1} -40 50 0 0 0.2 0.2 {}
 T {rg2 to rg4} -40 190 0 0 0.2 0.2 {}
