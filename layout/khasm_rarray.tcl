@@ -5,13 +5,16 @@ set top 14.3
 set bottom -26.6
 
 # coarse row, left to right: unit, net at its top end, net at its bottom end
+# rg1 sits mid-row and rg2, rg3 and rg4 at -6, +4 and +2 slots from it, so that
+# rg1 alone and all four together share the centroid of rout
 set coarse {
     {RDC1 VSS VSS} {RC1 VSS C1} {RC25 CM OUTR} {RC2 C2 C1} {RC24 CM T0}
-    {RC3 C2 C3} {RC23 C22 T0} {RC4 C4 C3} {RC22 C22 C21} {RC5 C4 C5}
-    {RC21 C20 C21} {RC6 C6 C5} {RC20 C20 C19} {RG SP X} {RC7 C6 C7}
-    {RC19 C18 C19} {RC8 C8 C7} {RC18 C18 C17} {RC9 C8 C9} {RC17 C16 C17}
-    {RC10 C10 C9} {RC16 C16 C15} {RC11 C10 C11} {RC15 C14 C15} {RC12 C12 C11}
-    {RC14 C14 C13} {RC13 C12 C13} {RDC2 VSS VSS}
+    {RC3 C2 C3} {RC23 C22 T0} {RC4 C4 C3} {RC22 C22 C21} {RG2 G2 X1}
+    {RC5 C4 C5} {RC21 C20 C21} {RC6 C6 C5} {RC20 C20 C19} {RC7 C6 C7}
+    {RG1 SP X1} {RC19 C18 C19} {RG4 G3 X4} {RC8 C8 C7} {RG3 G3 G2}
+    {RC18 C18 C17} {RC9 C8 C9} {RC17 C16 C17} {RC10 C10 C9} {RC16 C16 C15}
+    {RC11 C10 C11} {RC15 C14 C15} {RC12 C12 C11} {RC14 C14 C13} {RC13 C12 C13}
+    {RDC2 VSS VSS}
 }
 set pitch 6.21
 set pad 2.845
@@ -29,7 +32,9 @@ foreach column {1 2} sign {1 -1} {
     array unset slots
     set slot 0
     foreach unit $coarse {
-        lappend slots([lindex $unit $column]) $slot
+        if {![string match RG* [lindex $unit 0]]} {
+            lappend slots([lindex $unit $column]) $slot
+        }
         incr slot
     }
     foreach net [array names slots] {
@@ -48,12 +53,51 @@ foreach column {1 2} sign {1 -1} {
     }
 }
 
-# rg leads
-set x [expr {13 * $pitch}]
-rect metal1 [expr {$x - $pad}] 4.0 [expr {$x + $pad}] $top
-pin SP metal1 [expr {$x - $pad}] [expr {$top - 0.5}] [expr {$x + $pad}] $top
-rect metal1 [expr {$x - $pad}] -4.0 [expr {$x + $pad}] $bottom
-pin X metal1 [expr {$x - $pad}] $bottom [expr {$x + $pad}] [expr {$bottom + 0.5}]
+# rg: each linked end is lifted to metal3 on its own head, inside the coarse
+# hops, and the links run on metal3 over them
+proc lift {x sign} {
+    rect metal1 [expr {$x - 2.845}] [expr {$sign * 4.0}] [expr {$x + 2.845}] [expr {$sign * 6.8}]
+    rect metal2 [expr {$x - 2.2}] [expr {$sign * 4.0}] [expr {$x + 2.2}] [expr {$sign * 6.8}]
+    rect via1 [expr {$x - 2.1}] [expr {$sign * 4.1}] [expr {$x - 0.1}] [expr {$sign * 6.7}]
+    rect via2 [expr {$x + 0.1}] [expr {$sign * 4.1}] [expr {$x + 2.1}] [expr {$sign * 6.7}]
+}
+
+proc link {x1 x2 sign} {
+    rect metal3 $x1 [expr {$sign * 4.0}] $x2 [expr {$sign * 7.0}]
+}
+
+foreach unit {RG1 RG2 RG3 RG4} {
+    set [string tolower $unit] [expr {[lsearch -index 0 $coarse $unit] * $pitch}]
+}
+
+# x1: rg1 to rg2 along the bottom
+lift $rg1 -1
+lift $rg2 -1
+link [expr {$rg2 - 2.2}] [expr {$rg1 + 2.2}] -1
+
+# x1 and x4 both leave by the south edge, so g2 crosses the row in the two gaps
+# either side of rc19, clear of every body
+set gaps [list [expr {$rg1 + $pitch / 2.0}] [expr {$rg4 - $pitch / 2.0}]]
+lift $rg2 1
+lift $rg3 -1
+link [expr {$rg2 - 2.2}] [expr {[lindex $gaps 1] + 0.24}] 1
+foreach x $gaps {
+    rect metal3 [expr {$x - 0.24}] -7.0 [expr {$x + 0.24}] 7.0
+}
+link [expr {[lindex $gaps 0] - 0.24}] [expr {$rg3 + 2.2}] -1
+
+# g3: rg3 to rg4 along the top
+lift $rg3 1
+lift $rg4 1
+link [expr {$rg4 - 2.2}] [expr {$rg3 + 2.2}] 1
+
+# rg leads at full unit width, since their resistance adds to rg
+rect metal1 [expr {$rg1 - $pad}] 4.0 [expr {$rg1 + $pad}] $top
+pin SP metal1 [expr {$rg1 - $pad}] [expr {$top - 0.5}] [expr {$rg1 + $pad}] $top
+foreach net {X1 X4} x [list $rg1 $rg4] {
+    rect metal1 [expr {$x - $pad}] -4.0 [expr {$x + $pad}] $bottom
+    pin $net metal1 [expr {$x - $pad}] $bottom [expr {$x + $pad}] [expr {$bottom + 0.5}]
+}
 
 # fine row: RDF1, RF1 to RF31, RDF2, with T0 at the top of RF1
 set step 1.89
