@@ -1,5 +1,7 @@
-* bench fixture: rail, shunt, kelvin traces, adc load, code drivers
-.param ofs_code=0 gain_code=16
+* bench fixture: rail, shunt, kelvin traces, adc load, range and code drivers
+.param ofs_code=0 gain_code=16 range=0
+* full scale of the selected range in amps: 100 mA, or 400 mA with range=1
+.param full_scale={0.1+0.3*range}
 .func codebit(code, weight) {floor(code/weight) - 2*floor(code/(2*weight))}
 
 * sensed rail impedance; each bench drives rail_src
@@ -14,7 +16,9 @@ rkelvin_n load sn 0.1
 * adc sampling capacitor
 xcload out 0 sky130_fd_pr__cap_mim_m3_1 W=31.5 L=31.5 MF=1 m=1
 
-* code pins through 1 kohm; a transient starts them from 0 V with 1 ns edges
+* range and code pins through 1 kohm; a transient starts them from 0 V with 1 ns edges
+vrange range_src 0 dc {vdd*range} pwl(0 0 1n {vdd*range})
+rrange range_src range 1k
 vofs4 ofs4_src 0 dc {vdd*codebit(ofs_code, 16)} pwl(0 0 1n {vdd*codebit(ofs_code, 16)})
 vofs3 ofs3_src 0 dc {vdd*codebit(ofs_code, 8)} pwl(0 0 1n {vdd*codebit(ofs_code, 8)})
 vofs2 ofs2_src 0 dc {vdd*codebit(ofs_code, 4)} pwl(0 0 1n {vdd*codebit(ofs_code, 4)})

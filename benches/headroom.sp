@@ -5,13 +5,15 @@ Khasm pass-gate headroom, load swept from 5% to 100% full scale
 vsupply vdd_src 0 {vdd}
 rsupply vdd_src vdd 0.1
 vrail rail_src 0 {vrail}
-ipa load 0 5m
+* load in percent of the range's full scale, swept through vpct
+vpct pct 0 5
+gpa load 0 pct 0 {full_scale/100}
 
 * sense loop as in the channel
 xbias vdd 0 ib_ota ib_buf nb ib_dacn khasm_bias
-xcore vdd 0 sp sn x g outr t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31 ib_ota vc nb khasm_core
-xvcref sp vc nb 0 khasm_vcref
-xdac x ofs4 ofs3 ofs2 ofs1 ofs0 vdd 0 nb ib_dacn khasm_dac
+xcore vdd 0 sp sn x1 x4 g outr t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31 ib_ota vc nb range khasm_core
+xvcref sn vc nb 0 khasm_vcref
+xdac x1 x4 ofs4 ofs3 ofs2 ofs1 ofs0 vdd 0 nb ib_dacn khasm_dac
 xbuf t16 out out vdd 0 ib_buf khasm_buf
 
 * a second ota with its output held by a source: gain is transconductance over output conductance
@@ -22,8 +24,8 @@ vhold out_open 0 0.8
 
 .control
 set num_threads=1
-dc ipa 5m 100m 95m
-wrdata headroom_loop.txt v(g) v(sp,x) v(outr) v(x) v(xcore.xpass.d)
+dc vpct 5 100 95
+wrdata headroom_loop.txt v(g) v(sp,x1) v(outr) v(x4) v(xcore.xpass.d)
 dc vhold 0.05 1.75 20m
 wrdata headroom_ota.txt i(vhold)
 alter vdiff dc = 0.1m

@@ -6,9 +6,9 @@ Khasm settling, 10% to 90% full-scale load step and back
 vsupply vdd_src 0 {vdd}
 rsupply vdd_src vdd 0.1
 vrail rail_src 0 {vrail}
-ipa load 0 pwl(0 10m 3u 10m 3.01u 90m 6u 90m 6.01u 10m)
+ipa load 0 pwl(0 {0.1*full_scale} 3u {0.1*full_scale} 3.01u {0.9*full_scale} 6u {0.9*full_scale} 6.01u {0.1*full_scale})
 
-xdut vdd 0 sp sn out ofs4 ofs3 ofs2 ofs1 ofs0 gain4 gain3 gain2 gain1 gain0 khasm_analog
+xdut vdd 0 sp sn out range ofs4 ofs3 ofs2 ofs1 ofs0 gain4 gain3 gain2 gain1 gain0 khasm_analog
 
 .control
 set num_threads=1

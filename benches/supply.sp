@@ -6,10 +6,10 @@ Khasm supply current at full scale
 vsupply vdd_src 0 {vdd}
 rsupply vdd_src vdd 0.1
 vrail rail_src 0 {vrail}
-ipa load 0 {load_pct*1m}
+ipa load 0 {load_pct*full_scale/100}
 .param load_pct=100
 
-xdut vdd 0 sp sn out ofs4 ofs3 ofs2 ofs1 ofs0 gain4 gain3 gain2 gain1 gain0 khasm_analog
+xdut vdd 0 sp sn out range ofs4 ofs3 ofs2 ofs1 ofs0 gain4 gain3 gain2 gain1 gain0 khasm_analog
 
 .control
 set num_threads=1

@@ -105,6 +105,21 @@ def bandwidth(freq, response):
     return crossing(freq, magnitude / magnitude[0], 10 ** (-3 / 20))
 
 
+def phase_lag(freq, response, degrees):
+    """First frequency at which the response lags its first point by degrees, by log interpolation."""
+    freq = np.asarray(freq, dtype=float)
+    response = np.asarray(response)
+    if np.abs(response[0]) == 0:
+        raise MeasureError("zero response at the start of the sweep")
+    lag = -np.degrees(np.unwrap(np.angle(response / response[0])))
+    beyond = np.nonzero(lag >= degrees)[0]
+    if len(beyond) == 0 or beyond[0] == 0:
+        raise MeasureError(f"the response never lags {degrees:g} deg inside the sweep")
+    k = beyond[0]
+    x0, x1 = math.log10(freq[k - 1]), math.log10(freq[k])
+    return 10 ** (x0 + (degrees - lag[k - 1]) * (x1 - x0) / (lag[k] - lag[k - 1]))
+
+
 def settling_time(time, value, t_step, start, final, tolerance=0.01, absolute=None):
     """Time after t_step from which value stays within a band around final.
 

@@ -49,15 +49,18 @@ xota vdd 0 inp inn g_ota ib_ota khasm_ota
 lhold g_ota g_held 1g
 vhold g_held 0 0.8
 
-* pass device from a held x into the resistor array
+* pass device from a held x1 into the resistor array, through the range switch as in the 100 mA range
 vsp sp 0 {{vrail}}
 vx x 0 {{vrail - {drop}}}
-vs x s 0
+vsn sn 0 {{vrail - {drop}}}
+vrange range 0 0
+xrange x x4 inn_mux g range sn nb vdd 0 khasm_range
+vs x4 s 0
 vgate g 0 0.8
-xvcref sp vc nb 0 khasm_vcref
+xvcref sn vc nb 0 khasm_vcref
 xpass g s outr_p vc nb 0 khasm_pass
 vo outr_p outr 0
-xres sp x outr t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31 0 khasm_rarray
+xres sp x x4 outr t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31 0 khasm_rarray
 
 * a second pass device fed with a current, as the loop feeds it, for the noise at outr
 ipn 0 s_n {current}
@@ -78,7 +81,7 @@ rofs3 ofs3_src ofs3 1k
 rofs2 ofs2_src ofs2 1k
 rofs1 ofs1_src ofs1 1k
 rofs0 ofs0_src ofs0 1k
-xdac xd ofs4 ofs3 ofs2 ofs1 ofs0 vdd 0 nb ib_dacn khasm_dac
+xdac xd xd ofs4 ofs3 ofs2 ofs1 ofs0 vdd 0 nb ib_dacn khasm_dac
 lxd xd xd_held 1g
 vxd xd_held 0 {{vrail}}
 ixd 0 xd dc 0 ac 1

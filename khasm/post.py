@@ -17,6 +17,7 @@ FULL_SCALE = 0.6
 VDD_MIN = 1.71
 SHUNT = 0.25
 NOMINAL_GAIN = 24.0
+RG_UNIT = 500.0
 
 
 def figures_ac(folder):
@@ -25,8 +26,9 @@ def figures_ac(folder):
     return {
         "bw_mhz": measure.bandwidth(freq, response) / 1e6,
         "gain_vv": abs(response[0]),
-        # the chain's stages: loop to Rg, Rg current to OUTR through D, buffer
-        "loop_mhz": measure.bandwidth(freq, v_rg / vsh) / 1e6,
+        # the chain's stages: loop to the whole of rg, rg current to OUTR through D, buffer. The rail's
+        # inductance lifts the rg drop above the loop's crossover, so the loop's pole is read at 45 deg.
+        "loop_mhz": measure.phase_lag(freq, v_rg / vsh, 45) / 1e6,
         "d_mhz": measure.bandwidth(freq, outr / v_rg) / 1e6,
         "buffer_mhz": measure.bandwidth(freq, out / tap) / 1e6,
     }
@@ -48,7 +50,7 @@ def loop_figures(freq, gain):
 def figures_loop(folder):
     freq, gain, v_driver, (v_inn,) = probe_loop_gain(folder, extra=1)
     figures = loop_figures(freq, gain)
-    # ota input is sn - x with sn quiet, so its gain is -v(driver)/v(x)
+    # ota input is sn - inn with sn quiet, so its gain is -v(driver)/v(inn)
     figures["ota_gain_db"] = 20 * math.log10(abs(v_driver[0] / v_inn[0]))
     return figures
 
@@ -114,34 +116,62 @@ def figures_noise(folder):
     return {"vn_uv": measure.rms_noise(freq, density, 1e3, 5e6) * SHUNT * 1e6}
 
 
+def selected_range(range_pin, supply):
+    """The range that the RANGE pin's level selects."""
+    return trim.RANGES[int(range_pin > supply / 2)]
+
+
 def figures_ripple(folder):
+    _, (range_pin, supply) = measure.read_wrdata(folder / "ripple_op.txt", 2)
     freq, (out, rail) = measure.read_wrdata(folder / "ripple.txt", 2)
     at = np.argmin(np.abs(freq - 1e6))
     if abs(freq[at] - 1e6) > 1:
         raise measure.MeasureError("the ripple run has no point at 1 MHz")
-    referred = abs(out[at]) / NOMINAL_GAIN
+    referred = abs(out[at]) / selected_range(range_pin[0], supply[0]).nominal_gain
     return {"rejection_db": 20 * math.log10(abs(rail[at]) / referred)}
 
 
-def written_codes(wdata, vdd):
-    """Offset and gain codes on WDATA[9:0] (bit 9 first), read against half the supply."""
-    bits = [int(level > vdd / 2) for level in wdata]
-    if len(bits) != 10:
-        raise measure.MeasureError(f"{len(bits)} WDATA lines, not 10")
-    gain = int("".join(map(str, bits[:5])), 2)
-    ofs = int("".join(map(str, bits[5:])), 2)
-    return ofs, gain
+WDATA_BITS = 11
 
 
-def ideal_out(vsh, ofs_code, gain_code):
+def register_writes(time, clk, we, wdata, supply):
+    """(time, word) of every write: WDATA (bit 10 first) at each rising clock edge with WE high."""
+    if len(wdata) != WDATA_BITS:
+        raise measure.MeasureError(f"{len(wdata)} WDATA lines, not {WDATA_BITS}")
+    half = supply / 2
+    edges = np.nonzero((clk[:-1] < half) & (clk[1:] >= half))[0] + 1
+    writes = []
+    for index in edges:
+        if we[index] > half:
+            word = int("".join(str(int(line[index] > half)) for line in wdata), 2)
+            writes.append((time[index], word))
+    return writes
+
+
+def decoded(word):
+    """Pair, offset code and gain code of a written word."""
+    return word >> 10, word & 31, word >> 5 & 31
+
+
+def ideal_out(vsh, ofs_code, gain_code, span=trim.RANGE_100MA):
     """OUT of an ideal channel at a pair of codes."""
-    return NOMINAL_GAIN * (vsh + trim.ofs_value(ofs_code) * trim.OFS_LSB) * trim.gain_ratio(gain_code)
+    return span.nominal_gain * (vsh + trim.ofs_value(ofs_code) * trim.OFS_LSB) * trim.gain_ratio(gain_code)
 
 
 def figures_function(folder):
-    time, (out, vsh, vdd, clk, we, *wdata) = measure.read_wrdata(folder / "function.txt", 15)
+    time, (out, vsh, vdd, clk, we, range_pin, *wdata) = measure.read_wrdata(folder / "function.txt", 17)
     supply = vdd[-1]
-    ofs_code, gain_code = written_codes([line[-1] for line in wdata], supply)
+    span = selected_range(range_pin[-1], supply)
+    selected = trim.RANGES.index(span)
+    writes = [(at, word) for at, word in register_writes(time, clk, we, wdata, supply)
+              if decoded(word)[0] == selected]
+    if not writes:
+        raise measure.MeasureError(f"no write reaches the pair of range {selected}")
+    write, word = writes[-1]
+    # the pair's first edge of its last burst of writes
+    edge = min(at for at, other in writes if other == word and at > write - 0.1e-6)
+    _, ofs_code, gain_code = decoded(word)
+
     start = time[-1] - 2e-6
     vout = measure.mean_after(time, out, start)
     vin = measure.mean_after(time, vsh, start)
@@ -150,17 +180,17 @@ def figures_function(folder):
     supply_up = measure.rise_time(time, vdd, min(VDD_MIN, supply - 0.005))
     ramp = time < measure.rise_time(time, vsh, 0.5 * vin)
 
-    # reset codes until the write, then the written pair
-    write = measure.rise_time(time, we, supply / 2)
-    if write < supply_up + 2e-6:
+    # reset codes until the first write, then the written pairs
+    first_write = measure.rise_time(time, we, supply / 2)
+    if first_write < supply_up + 2e-6:
         raise measure.MeasureError("the write comes less than 2 us after the supply")
-    before = time < write
-    reset_level = measure.mean_after(time[before], out[before], write - 1.5e-6)
-    edge = measure.rise_time(time[time > write], clk[time > write], supply / 2)
+    before = time < first_write
+    reset_level = measure.mean_after(time[before], out[before], first_write - 1.5e-6)
     band = 0.01 * FULL_SCALE
     return {
-        "error_pct_fs": (vout - ideal_out(vin, ofs_code, gain_code)) / FULL_SCALE * 100,
+        "error_pct_fs": (vout - ideal_out(vin, ofs_code, gain_code, span)) / FULL_SCALE * 100,
         "out_v": vout,
+        "range": selected,
         "ofs_code": ofs_code,
         "gain_code": gain_code,
         "ramp_peak_v": out[ramp].max(),
@@ -183,6 +213,32 @@ def figures_overload(folder):
     }
 
 
+def figures_range_change(folder):
+    time, (out, range_pin, vdd) = measure.read_wrdata(folder / "range_change.txt", 3)
+    half = vdd[-1] / 2
+    high = range_pin > half
+    edges = np.nonzero(np.diff(high.astype(int)))[0]
+    if len(edges) != 2 or high[edges[0]] or not high[edges[0] + 1] or high[edges[1] + 1]:
+        raise measure.MeasureError("the range does not rise once and fall once")
+    t_up, t_down = time[edges[0] + 1], time[edges[1] + 1]
+    band = 0.01 * FULL_SCALE
+
+    # each range's own level over the last 20% of its stretch
+    low_range = measure.mean_after(time[time < t_up], out[time < t_up], 0.8 * t_up)
+    held = time < t_down
+    high_range = measure.mean_after(time[held], out[held], t_down - 0.2 * (t_down - t_up))
+    low_again = measure.mean_after(time, out, time[-1] - 0.2 * (time[-1] - t_down))
+    up = measure.settling_time(time[held], out[held], t_up, low_range, high_range, absolute=band)
+    down = measure.settling_time(time, out, t_down, high_range, low_again, absolute=band)
+    return {
+        "settle_ns": max(up, down) * 1e9,
+        "settle_up_ns": up * 1e9,
+        "settle_down_ns": down * 1e9,
+        "out_100_v": low_range,
+        "out_400_v": high_range,
+    }
+
+
 def ota_swing(v_out, i_balanced, i_stepped, step, gain_floor):
     """Output span over which the ota's gain, held output current against input, stays above gain_floor."""
     transconductance = (i_stepped - i_balanced) / step
@@ -199,14 +255,14 @@ def ota_swing(v_out, i_balanced, i_stepped, step, gain_floor):
 
 
 def figures_headroom(folder):
-    load, (gate, v_rg, outr, x, d) = measure.read_wrdata(folder / "headroom_loop.txt", 5)
+    load_pct, (gate, v_rg1, outr, x4, d) = measure.read_wrdata(folder / "headroom_loop.txt", 5)
     v_out, (i_balanced,) = measure.read_wrdata(folder / "headroom_ota.txt", 1)
     v_out_step, (i_stepped,) = measure.read_wrdata(folder / "headroom_ota_step.txt", 1)
     if len(v_out_step) != len(v_out) or np.any(v_out_step != v_out):
         raise measure.MeasureError("the two ota sweeps differ")
     swing_low, swing_high = ota_swing(v_out, i_balanced, i_stepped, 0.1e-3, 10 ** (70 / 20))
-    gate_full = np.interp(0.1, load, gate)
-    gate_low_load = np.interp(0.005, load, gate)
+    gate_full = np.interp(100, load_pct, gate)
+    gate_low_load = np.interp(5, load_pct, gate)
     return {
         "gate_100_v": gate_full,
         "gate_5_v": gate_low_load,
@@ -214,12 +270,12 @@ def figures_headroom(folder):
         "swing_high_v": swing_high,
         "margin_low_v": gate_full - swing_low,
         "margin_high_v": swing_high - gate_low_load,
-        # drop on Rg at its nominal 500 ohm
-        "ipass_100_ua": np.interp(0.1, load, v_rg) / 500 * 1e6,
-        "outr_100_v": np.interp(0.1, load, outr),
+        # rg1 carries the whole rg current in either range
+        "ipass_100_ua": np.interp(100, load_pct, v_rg1) / RG_UNIT * 1e6,
+        "outr_100_v": np.interp(100, load_pct, outr),
         # drain node of the pass device: across the pass device and the cascode
-        "d_pass_100_v": np.interp(0.1, load, x - d),
-        "d_cascode_100_v": np.interp(0.1, load, d - outr),
+        "d_pass_100_v": np.interp(100, load_pct, x4 - d),
+        "d_cascode_100_v": np.interp(100, load_pct, d - outr),
     }
 
 
@@ -246,6 +302,7 @@ BENCHES = {
     "ripple": figures_ripple,
     "function": figures_function,
     "overload": figures_overload,
+    "range_change": figures_range_change,
 }
 
 

@@ -1,7 +1,8 @@
 """Production trim of the offset and gain codes, run against any instrument.
 
 The instrument gives one reading of OUT in volts for a load current in percent
-of full scale and a pair of codes: instrument.read(load_pct, ofs_code, gain_code).
+of the selected range's full scale and a pair of codes:
+instrument.read(load_pct, ofs_code, gain_code).
 """
 
 import math
@@ -9,9 +10,6 @@ import numbers
 from dataclasses import dataclass, field
 
 # channel
-SHUNT_PER_PCT = 0.25e-3
-NOMINAL_GAIN = 24.0
-GAIN_WINDOW = 0.06
 OUT_MIN = 0.0
 OUT_MAX = 0.8
 CLIP_FLOOR = 0.030
@@ -32,6 +30,32 @@ HIGH_PCT = 80
 # a channel still clipped at the first lift is read again at the full positive code
 UNCLIP_MAGNITUDES = (8, 15)
 DAC_STEP_LIMITS = (0.5, 1.5)
+
+
+@dataclass(frozen=True)
+class Range:
+    """A measuring range: its full-scale shunt voltage, nominal gain at tap 16 and slope window."""
+
+    name: str
+    full_scale: float
+    nominal_gain: float
+    gain_window: float = 0.06
+
+    @property
+    def shunt_per_pct(self):
+        return self.full_scale / 100
+
+    def shunt_volts(self, load_pct):
+        return load_pct * self.shunt_per_pct
+
+
+# the offset dac and the offset stay input-referred millivolts in both ranges
+RANGE_100MA = Range("100 mA", 25e-3, 24.0)
+RANGE_400MA = Range("400 mA", 100e-3, 6.0)
+RANGES = (RANGE_100MA, RANGE_400MA)
+
+SHUNT_PER_PCT = RANGE_100MA.shunt_per_pct
+NOMINAL_GAIN = RANGE_100MA.nominal_gain
 
 
 class TrimError(RuntimeError):
@@ -69,19 +93,20 @@ class Line:
     low: float
     high: float
     low_pct: float = LOW_PCT
+    span: Range = RANGE_100MA
 
     @property
     def slope(self):
-        return (self.high - self.low) / ((HIGH_PCT - self.low_pct) * SHUNT_PER_PCT)
+        return (self.high - self.low) / ((HIGH_PCT - self.low_pct) * self.span.shunt_per_pct)
 
     @property
     def intercept(self):
         """Input-referred offset at zero current, DAC correction included."""
-        return self.low / self.slope - self.low_pct * SHUNT_PER_PCT
+        return self.low / self.slope - self.span.shunt_volts(self.low_pct)
 
 
-def shunt_volts(load_pct):
-    return load_pct * SHUNT_PER_PCT
+def shunt_volts(load_pct, span=RANGE_100MA):
+    return span.shunt_volts(load_pct)
 
 
 def ofs_value(code):
@@ -120,10 +145,17 @@ def nearest(value):
 
 
 class Trim:
-    """One trim of one channel; ofs_code and gain_code hold the reset codes until it succeeds."""
+    """One trim of one channel in one range; ofs_code and gain_code hold the reset codes until it succeeds.
 
-    def __init__(self, instrument):
+    start_ofs is the offset code of the first reading, the 100 mA range's code when the 400 mA
+    range is trimmed after it.
+    """
+
+    def __init__(self, instrument, span=RANGE_100MA, start_ofs=OFS_RESET):
+        check_ofs_code(start_ofs)
         self.instrument = instrument
+        self.span = span
+        self.start_ofs = start_ofs
         self.readings = []
         self.ofs_code = OFS_RESET
         self.gain_code = GAIN_RESET
@@ -143,10 +175,11 @@ class Trim:
     def line(self, ofs):
         low = self.read(LOW_PCT, ofs, GAIN_RESET)
         high = self.read(HIGH_PCT, ofs, GAIN_RESET)
-        return Line(ofs, low, high)
+        return Line(ofs, low, high, span=self.span)
 
     def accept(self, line):
-        lowest, highest = NOMINAL_GAIN * (1 - GAIN_WINDOW), NOMINAL_GAIN * (1 + GAIN_WINDOW)
+        nominal, window = self.span.nominal_gain, self.span.gain_window
+        lowest, highest = nominal * (1 - window), nominal * (1 + window)
         if not lowest <= line.slope <= highest:
             raise TrimError(f"slope {line.slope:.3f} V/V at offset code {line.ofs_code} is "
                             f"outside {lowest:.2f} to {highest:.2f} V/V", self.readings)
@@ -167,11 +200,12 @@ class Trim:
 
     def search(self):
         # first estimate, with the offset dac lifting a clipped channel
-        first = self.line(OFS_RESET)
+        first = self.line(self.start_ofs)
         for magnitude in UNCLIP_MAGNITUDES:
             if first.low >= CLIP_FLOOR:
                 break
-            first = self.line(ofs_code(magnitude))
+            if magnitude > ofs_value(first.ofs_code):
+                first = self.line(ofs_code(magnitude))
         first = self.accept(first)
         start = ofs_value(first.ofs_code)
         offset = first.intercept - start * OFS_LSB
@@ -195,7 +229,7 @@ class Trim:
                 last = self.accept(self.line(final))
 
         # gain from the slope at the final offset code
-        gain_code = GAIN_RESET + nearest((NOMINAL_GAIN / last.slope - 1) / GAIN_STEP)
+        gain_code = GAIN_RESET + nearest((self.span.nominal_gain / last.slope - 1) / GAIN_STEP)
         if not 0 <= gain_code <= GAIN_MAX:
             raise TrimError(f"gain code {gain_code} is out of range for slope "
                             f"{last.slope:.3f} V/V", self.readings)
@@ -204,11 +238,11 @@ class Trim:
             ofs_code=last.ofs_code,
             gain_code=gain_code,
             offset_mv=offset * 1e3,
-            gain_error_pct=(first.slope / NOMINAL_GAIN - 1) * 100,
+            gain_error_pct=(first.slope / self.span.nominal_gain - 1) * 100,
             readings=list(self.readings),
         )
 
 
-def trim(instrument):
-    """Trim one channel; raises TrimError and leaves the reset codes where it cannot."""
-    return Trim(instrument).run()
+def trim(instrument, span=RANGE_100MA, start_ofs=OFS_RESET):
+    """Trim one channel in one range; raises TrimError and leaves the reset codes where it cannot."""
+    return Trim(instrument, span, start_ofs).run()

@@ -2,7 +2,9 @@
 
 The channel is trimmed at 27 C, 1.8 V and rail 1.3 V on the corner's process,
 then read at the corner's own temperature, supply and rail with the codes found.
-The whole run is one ngspice process, so every reading sees the same sample.
+The 100 mA range is trimmed first, then the 400 mA range from its offset code,
+as a tester does. The whole run is one ngspice process, so every reading sees
+the same sample.
 """
 
 import os
@@ -30,26 +32,28 @@ DECK = """Khasm trim bench
 vsupply vdd_src 0 {{vdd}}
 rsupply vdd_src vdd 0.1
 vrail rail_src 0 {{vrail}}
-ipa load 0 {{load_pct*1m}}
+ipa load 0 {{load_pct*full_scale/100}}
 
-xdut vdd 0 sp sn out ofs4 ofs3 ofs2 ofs1 ofs0 gain4 gain3 gain2 gain1 gain0 khasm_analog
+xdut vdd 0 sp sn out range ofs4 ofs3 ofs2 ofs1 ofs0 gain4 gain3 gain2 gain1 gain0 khasm_analog
 .end
 """
 
 
 class SpiceChannel:
-    """The instrument: one reading of OUT at a load, a pair of codes and the set conditions.
+    """The instrument: one reading of OUT at a load, a pair of codes, a range and the set conditions.
 
     A direction of -1 reverses the load current, as a shunt wired backwards would.
     """
 
-    def __init__(self, session, conditions, direction=1):
+    def __init__(self, session, conditions, span=trim.RANGE_100MA, direction=1):
         self.session = session
         self.conditions = dict(conditions)
+        self.span = span
         self.direction = direction
 
     def read(self, load_pct, ofs_code, gain_code):
         session = self.session
+        session.command(f"alterparam range={trim.RANGES.index(self.span)}")
         session.command(f"alterparam load_pct={self.direction * load_pct}")
         session.command(f"alterparam ofs_code={ofs_code}")
         session.command(f"alterparam gain_code={gain_code}")
@@ -61,16 +65,20 @@ class SpiceChannel:
         return session.value("v(out)")
 
 
-def errors(low_pct, low, high):
+def errors(low_pct, low, high, span=trim.RANGE_100MA):
     """Input-referred offset in mV and gain error in percent of readings at low_pct and the 80% point."""
-    line = trim.Line(0, low, high, low_pct)
-    return line.intercept * 1e3, (line.slope / trim.NOMINAL_GAIN - 1) * 100
+    line = trim.Line(0, low, high, low_pct, span)
+    return line.intercept * 1e3, (line.slope / span.nominal_gain - 1) * 100
 
 
 def corner_errors(channel, ofs_code, gain_code, low_pct):
     low = channel.read(low_pct, ofs_code, gain_code)
     high = channel.read(trim.HIGH_PCT, ofs_code, gain_code)
-    return errors(low_pct, low, high)
+    return errors(low_pct, low, high, channel.span)
+
+
+def suffix(span):
+    return "" if span is trim.RANGE_100MA else "_400"
 
 
 def environment(name):
@@ -110,35 +118,49 @@ def trim_and_read(folder):
         "vdd": float(environment("SIGNOFF_VDD")),
         "vrail": float(environment("SIGNOFF_VRAIL")),
     }
+    figures = {}
     log, session = open_session(folder)
     with log, session:
-        trimming = trim.Trim(SpiceChannel(session, TRIM_CONDITIONS))
-        trimmed = int(attempt(trimming))
-        at_corner = SpiceChannel(session, corner)
-        pretrim = corner_errors(at_corner, trim.OFS_RESET, trim.GAIN_RESET, PRETRIM_LOW_PCT)
-        after = corner_errors(at_corner, trimming.ofs_code, trimming.gain_code, trim.LOW_PCT)
+        start = trim.OFS_RESET
+        for span in trim.RANGES:
+            trimming = trim.Trim(SpiceChannel(session, TRIM_CONDITIONS, span), span, start)
+            trimmed = int(attempt(trimming))
+            at_corner = SpiceChannel(session, corner, span)
+            pretrim = corner_errors(at_corner, trim.OFS_RESET, trim.GAIN_RESET, PRETRIM_LOW_PCT)
+            after = corner_errors(at_corner, trimming.ofs_code, trimming.gain_code, trim.LOW_PCT)
+            tag = suffix(span)
+            figures.update({
+                f"offset{tag}_mv": after[0],
+                f"gain_error{tag}_pct": after[1],
+                f"offset_pretrim{tag}_mv": pretrim[0],
+                f"gain_error_pretrim{tag}_pct": pretrim[1],
+                f"ofs_code{tag}": trimming.ofs_code,
+                f"gain_code{tag}": trimming.gain_code,
+                f"trimmed{tag}": trimmed,
+                f"readings{tag}": len(trimming.readings),
+            })
+            start = trimming.ofs_code
 
-    print(f"offset_mv = {after[0]:.6g}")
-    print(f"gain_error_pct = {after[1]:.6g}")
-    print(f"offset_pretrim_mv = {pretrim[0]:.6g}")
-    print(f"gain_error_pretrim_pct = {pretrim[1]:.6g}")
-    print(f"ofs_code = {trimming.ofs_code}")
-    print(f"gain_code = {trimming.gain_code}")
-    print(f"trimmed = {trimmed}")
-    print(f"readings = {len(trimming.readings)}")
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
 
 
 def trim_swapped(folder):
-    """Trim with the load current reversed; the procedure must stop and keep the reset codes."""
+    """Trim with the load current reversed; in each range the procedure must stop and keep the reset codes."""
+    figures = {}
     log, session = open_session(folder)
     with log, session:
-        pretrim = corner_errors(SpiceChannel(session, TRIM_CONDITIONS), trim.OFS_RESET, trim.GAIN_RESET,
-                                PRETRIM_LOW_PCT)
-        trimming = trim.Trim(SpiceChannel(session, TRIM_CONDITIONS, direction=-1))
-        rejected = int(not attempt(trimming))
-    at_reset = (trimming.ofs_code, trimming.gain_code) == (trim.OFS_RESET, trim.GAIN_RESET)
-    print(f"offset_pretrim_mv = {pretrim[0]:.6g}")
-    print(f"rejected = {rejected if at_reset else 0}")
+        for span in trim.RANGES:
+            pretrim = corner_errors(SpiceChannel(session, TRIM_CONDITIONS, span), trim.OFS_RESET, trim.GAIN_RESET,
+                                    PRETRIM_LOW_PCT)
+            trimming = trim.Trim(SpiceChannel(session, TRIM_CONDITIONS, span, direction=-1), span)
+            rejected = int(not attempt(trimming))
+            at_reset = (trimming.ofs_code, trimming.gain_code) == (trim.OFS_RESET, trim.GAIN_RESET)
+            tag = suffix(span)
+            figures[f"offset_pretrim{tag}_mv"] = pretrim[0]
+            figures[f"rejected{tag}"] = rejected if at_reset else 0
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
 
 
 def main(argv):

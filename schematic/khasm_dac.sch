@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {sign-magnitude offset dac on 1 uA units, with the i0 source} -800 -660 0 0 0.4 0.4 {}
-T {i0 source, 10 units, 10 uA into x} -360 -390 0 0 0.2 0.2 {}
+T {i0 source, 10 units, 10 uA into the pass source on its own port} -360 -390 0 0 0.2 0.2 {}
 T {diode of four units at 4 uA for a 1 us slew at power-up} -360 -120 0 0 0.2 0.2 {}
 T {source units 20 / 4, 1 uA each in weak to moderate inversion for 0.21 V of headroom} -360 -80 0 0 0.2 0.2 {}
 T {80 um2 for 1 % matching} -360 -50 0 0 0.2 0.2 {}
@@ -76,6 +76,7 @@ N 1840 860 1840 920 {lab=GP[3..0]}
 N 1840 920 1880 920 {lab=GP[3..0]}
 N 1800 860 1840 860 {lab=GP[3..0]}
 C {iopin.sym} -800 -500 0 0 {name=p1 lab=X}
+C {iopin.sym} -800 -260 0 0 {name=p7 lab=I0}
 C {ipin.sym} -800 -460 0 0 {name=p2 lab=OFS[4..0]}
 C {iopin.sym} -800 -420 0 0 {name=p3 lab=VDD}
 C {iopin.sym} -800 -380 0 0 {name=p4 lab=VSS}
@@ -83,7 +84,7 @@ C {iopin.sym} -800 -340 0 0 {name=p5 lab=NB}
 C {ipin.sym} -800 -300 0 0 {name=p6 lab=IB_DACN}
 C {sky130_fd_pr/pfet_01v8.sym} -300 -450 0 0 {name=MPI[9:0] L=4 W=20 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -280 -480 0 1 {name=l1 lab=VDD}
-C {lab_pin.sym} -280 -420 0 1 {name=l2 lab=X}
+C {lab_pin.sym} -280 -420 0 1 {name=l2 lab=I0}
 C {lab_pin.sym} -280 -450 0 1 {name=l3 lab=VDD}
 C {lab_pin.sym} -320 -450 0 0 {name=l4 lab=IB_DACN}
 C {sky130_fd_pr/pfet_01v8.sym} -300 -200 0 0 {name=MPD[3:0] L=4 W=20 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}

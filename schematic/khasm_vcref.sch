@@ -4,15 +4,15 @@ K {}
 V {}
 S {}
 E {}
-C {iopin.sym} -300 -60 0 0 {name=p1 lab=SP}
+C {iopin.sym} -300 -60 0 0 {name=p1 lab=SN}
 C {opin.sym} -300 -20 0 0 {name=p2 lab=VC}
 C {ipin.sym} -300 20 0 0 {name=p3 lab=NB}
 C {iopin.sym} -300 60 0 0 {name=p4 lab=VSS}
 C {sky130_fd_pr/res_high_po_0p35.sym} 0 -100 0 0 {name=RV L=150 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 0 -130 0 0 {name=l1 lab=SP}
+C {lab_pin.sym} 0 -130 0 0 {name=l1 lab=SN}
 C {lab_pin.sym} 0 -70 0 0 {name=l2 lab=RS}
 C {lab_pin.sym} -20 -100 0 0 {name=l3 lab=VSS}
-T {about 165 kohm: 2 ua of dac units set d 0.2 v below x} -60 -40 0 0 0.2 0.2 {}
+T {about 165 kohm from sn, which the loop holds at the sensed node in both ranges} -60 -40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 0 0 0 {name=MR L=0.5 W=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 280 0 0 0 {name=l4 lab=VC}
 C {lab_pin.sym} 320 -30 0 1 {name=l5 lab=RS}

@@ -160,3 +160,25 @@ def test_settling_time_in_an_absolute_band():
     value = 0.3 + 0.3 * np.exp(-time / 1e-6)
     assert measure.settling_time(time, value, 0, 0.6, 0.3, absolute=0.006) == pytest.approx(
         1e-6 * math.log(50), rel=0.01)
+
+
+def test_phase_lag_of_a_single_pole():
+    freq = np.logspace(3, 9, 601)
+    response = 2.0 / (1 + 1j * freq / 8e6)
+    assert measure.phase_lag(freq, response, 45) == pytest.approx(8e6, rel=0.01)
+    assert measure.phase_lag(freq, response, 60) == pytest.approx(8e6 * math.tan(math.radians(60)), rel=0.01)
+
+
+def test_phase_lag_of_a_rising_response():
+    # a pole at 10 MHz and a zero at 40 MHz: the magnitude never falls 3 dB, the lag passes 45 deg
+    freq = np.logspace(3, 9, 601)
+    response = (1 + 1j * freq / 40e6) / (1 + 1j * freq / 10e6) ** 2
+    assert measure.phase_lag(freq, response, 45) < 10e6
+
+
+def test_phase_lag_that_never_comes_fails():
+    freq = np.logspace(3, 9, 601)
+    with pytest.raises(measure.MeasureError):
+        measure.phase_lag(freq, 1 / (1 + 1j * freq / 1e12), 45)
+    with pytest.raises(measure.MeasureError):
+        measure.phase_lag(freq, np.zeros(601, dtype=complex), 45)

@@ -42,21 +42,43 @@ def levels(code, bits, high=1.8):
     return [high * ((code >> bit) & 1) for bit in reversed(range(bits))]
 
 
-def power_up_run(tmp_path, out_of_time, ofs_code=19, gain_code=24):
-    """Supply ramp to 10 us, 12.5 mV on the shunt from 10 us, a write at 14 us with its first clock edge at 14.01 us."""
+def word(pair, ofs_code, gain_code):
+    return pair << 10 | gain_code << 5 | ofs_code
+
+
+def power_up_run(tmp_path, out_of_time, ofs_code=19, gain_code=24, ofs_400=5, gain_400=12, selected=0,
+                 span=post.trim.RANGE_100MA):
+    """Supply ramp to 10 us, 50% FS on the shunt from 10 us, the 100 mA range's pair written at 14 us and
+    the 400 mA range's at 14.2 us, each on clock edges 10 ns and 30 ns after WE rises."""
     time = np.linspace(0, 18e-6, 18001 * 4)
     vdd = np.minimum(time / 10e-6, 1.0) * 1.8
-    vsh = np.where(time >= 10e-6, 12.5e-3, 0.0)
-    clk = np.where((time >= 14.01e-6) & (time < 14.02e-6), 1.8, 0.0)
-    we = np.where((time >= 14e-6) & (time < 14.04e-6), 1.8, 0.0)
-    wdata = [np.where(time >= 14e-6, level, 0.0) for level in levels(gain_code, 5) + levels(ofs_code, 5)]
-    write_columns(tmp_path / "function.txt", time, out_of_time(time), vsh, vdd, clk, we, *wdata)
+    vsh = np.where(time >= 10e-6, span.shunt_volts(50), 0.0)
+    clk = np.zeros_like(time)
+    we = np.zeros_like(time)
+    for start in (14e-6, 14.2e-6):
+        we[(time >= start) & (time < start + 40e-9)] = 1.8
+        for edge in (10e-9, 30e-9):
+            clk[(time >= start + edge) & (time < start + edge + 10e-9)] = 1.8
+    first = levels(word(0, ofs_code, gain_code), 11)
+    second = levels(word(1, ofs_400, gain_400), 11)
+    wdata = [np.where(time >= 14.2e-6, b, np.where(time >= 14e-6, a, 0.0)) for a, b in zip(first, second)]
+    range_pin = np.full_like(time, 1.8 * selected)
+    write_columns(tmp_path / "function.txt", time, out_of_time(time), vsh, vdd, clk, we, range_pin, *wdata)
     return post.figures_function(tmp_path)
 
 
-def test_written_codes_gain_on_the_high_bits():
-    assert post.written_codes(levels(16, 5) + levels(1, 5), 1.8) == (1, 16)
-    assert post.written_codes(levels(1, 5) + levels(16, 5), 1.8) == (16, 1)
+def test_register_writes_read_each_edge_with_write_enable():
+    time = np.arange(8) * 1e-9
+    clk = np.array([0, 1.8, 0, 1.8, 0, 1.8, 1.8, 0])
+    we = np.array([1.8, 1.8, 1.8, 1.8, 0, 0, 0, 0])
+    wdata = [np.full(8, level) for level in levels(word(1, 3, 17), 11)]
+    writes = post.register_writes(time, clk, we, wdata, 1.8)
+    assert [at for at, _ in writes] == pytest.approx([1e-9, 3e-9])
+    assert [written for _, written in writes] == [word(1, 3, 17)] * 2
+    assert post.decoded(writes[0][1]) == (1, 3, 17)
+    assert post.decoded(word(0, 17, 3)) == (0, 17, 3)
+    with pytest.raises(post.measure.MeasureError):
+        post.register_writes(time, clk, we, wdata[1:], 1.8)
 
 
 def test_function_error_known_answer(tmp_path):
@@ -64,7 +86,15 @@ def test_function_error_known_answer(tmp_path):
     ideal = 24 * 14e-3 * (1 + 8 / 384)
     figures = power_up_run(tmp_path, lambda t: np.full_like(t, ideal + 0.006))
     assert figures["error_pct_fs"] == pytest.approx(1.0, abs=1e-3)
-    assert (figures["ofs_code"], figures["gain_code"]) == (19, 24)
+    assert (figures["range"], figures["ofs_code"], figures["gain_code"]) == (0, 19, 24)
+
+
+def test_function_error_of_the_400ma_pair(tmp_path):
+    # -2.5 mV of offset code and a gain of 6 (1 - 4/384) on 50 mV: 0.2850 V
+    ideal = 6 * 47.5e-3 * (1 - 4 / 384)
+    figures = power_up_run(tmp_path, lambda t: np.full_like(t, ideal - 0.003), selected=1, span=post.trim.RANGE_400MA)
+    assert figures["error_pct_fs"] == pytest.approx(-0.5, abs=1e-3)
+    assert (figures["range"], figures["ofs_code"], figures["gain_code"]) == (1, 5, 12)
 
 
 def test_function_error_follows_the_offset_sign(tmp_path):
@@ -72,6 +102,15 @@ def test_function_error_follows_the_offset_sign(tmp_path):
     ideal = 24 * 14e-3 * (1 + 8 / 384)
     figures = power_up_run(tmp_path, lambda t: np.full_like(t, ideal), ofs_code=3)
     assert figures["error_pct_fs"] == pytest.approx(24 * 3e-3 * (1 + 8 / 384) / 0.6 * 100, abs=1e-3)
+
+
+def test_function_reads_the_pair_that_range_selects(tmp_path):
+    # pairs swapped between the writes: the 100 mA range must still read the first write
+    ideal = 24 * (12.5e-3 - 2.5e-3) * (1 - 4 / 384)
+    figures = power_up_run(tmp_path, lambda t: np.full_like(t, ideal), ofs_code=5, gain_code=12,
+                           ofs_400=19, gain_400=24)
+    assert figures["error_pct_fs"] == pytest.approx(0.0, abs=1e-3)
+    assert (figures["ofs_code"], figures["gain_code"]) == (5, 12)
 
 
 def test_power_up_peak_and_valid_time(tmp_path):
@@ -106,7 +145,7 @@ def test_write_before_the_supply_is_up_fails(tmp_path):
     time = np.linspace(0, 18e-6, 1801)
     ones = np.ones_like(time)
     early = np.where(time >= 5e-6, 1.8, 0.0)
-    columns = [0.3 * ones, 12.5e-3 * ones, np.minimum(time / 10e-6, 1.0) * 1.8, early, early] + [0 * ones] * 10
+    columns = [0.3 * ones, 12.5e-3 * ones, np.minimum(time / 10e-6, 1.0) * 1.8, early, early, 0 * ones] + [0 * ones] * 11
     write_columns(tmp_path / "function.txt", time, *columns)
     with pytest.raises(post.measure.MeasureError):
         post.figures_function(tmp_path)
@@ -144,12 +183,20 @@ def test_ac_chain_figures(tmp_path):
     assert figures["gain_vv"] == pytest.approx(24, rel=1e-3)
 
 
-def test_ripple_known_answer(tmp_path):
+@pytest.mark.parametrize("range_pin, gain", [(0.0, 24), (1.8, 6)])
+def test_ripple_known_answer(tmp_path, range_pin, gain):
     freq = np.logspace(5, 7, 21)
-    out = np.full(21, 24e-2 + 0j)
+    out = np.full(21, gain * 1e-2 + 0j)
     rail = np.ones(21) + 0j
+    write_columns(tmp_path / "ripple_op.txt", np.zeros(1), [range_pin], [1.8])
     write_columns(tmp_path / "ripple.txt", freq, out, rail)
     assert post.figures_ripple(tmp_path)["rejection_db"] == pytest.approx(40.0, abs=1e-6)
+
+
+def test_ripple_without_its_operating_point_fails(tmp_path):
+    freq = np.logspace(5, 7, 21)
+    write_columns(tmp_path / "ripple.txt", freq, np.full(21, 0.24 + 0j), np.ones(21) + 0j)
+    assert post.main(["post", "ripple", str(tmp_path)]) == 1
 
 
 def test_supply_sign(tmp_path):
@@ -164,7 +211,7 @@ def test_missing_run_file_fails(tmp_path):
 
 
 def test_garbled_run_file_fails(tmp_path, capsys):
-    row = " ".join(["0 0.1"] * 15)
+    row = " ".join(["0 0.1"] * 17)
     (tmp_path / "function.txt").write_text(row + "\n" + row.replace("0.1", "garbled", 1) + "\n")
     assert post.main(["post", "function", str(tmp_path)]) == 1
 
@@ -179,12 +226,13 @@ def ota_sweeps(tmp_path, gain_of):
 
 
 def test_headroom_window_and_margins(tmp_path):
-    load = np.linspace(0.005, 0.1, 96)
-    gate = 1.2 - 5.0 * (load - 0.005)
-    outr = 0.6 * load / 0.1
-    x = np.full_like(load, 1.1)
-    d = x - 0.1 - 2.0 * load
-    write_columns(tmp_path / "headroom_loop.txt", load, gate, load * 0.25 * 2, outr, x, d)
+    load_pct = np.linspace(5, 100, 96)
+    gate = 1.2 - 0.005 * (load_pct - 5)
+    outr = 0.6 * load_pct / 100
+    x4 = np.full_like(load_pct, 1.1)
+    d = x4 - 0.1 - 0.002 * load_pct
+    # 100 uA in rg1 at full scale
+    write_columns(tmp_path / "headroom_loop.txt", load_pct, gate, load_pct * 0.5e-3, outr, x4, d)
     # gain of 10^4 between 0.3 V and 1.4 V, 100 outside
     ota_sweeps(tmp_path, lambda v: np.where((v >= 0.3 - 1e-9) & (v <= 1.4 + 1e-9), 1e4, 100))
     figures = post.figures_headroom(tmp_path)
@@ -209,8 +257,8 @@ def test_headroom_takes_the_widest_window():
 
 
 def test_headroom_without_gain_fails(tmp_path):
-    load = np.linspace(0.005, 0.1, 96)
-    write_columns(tmp_path / "headroom_loop.txt", load, load, load, load, load, load)
+    load_pct = np.linspace(5, 100, 96)
+    write_columns(tmp_path / "headroom_loop.txt", load_pct, load_pct, load_pct, load_pct, load_pct, load_pct)
     ota_sweeps(tmp_path, lambda v: np.full_like(v, 100.0))
     assert post.main(["post", "headroom", str(tmp_path)]) == 1
 
@@ -249,3 +297,32 @@ def test_buffer_ac_missing_or_garbled_operating_point_fails(tmp_path):
     assert post.main(["post", "buffer_ac", str(tmp_path)]) == 1
     (tmp_path / "buffer_op.txt").write_text("1 0.006 1 garbled\n")
     assert post.main(["post", "buffer_ac", str(tmp_path)]) == 1
+
+
+def range_change_run(tmp_path, tau_up, tau_down, edges=((2e-6, 1.8), (5e-6, 0.0))):
+    time = np.linspace(0, 8e-6, 16001)
+    range_pin = np.zeros_like(time)
+    for at, level in edges:
+        range_pin[time >= at] = level
+    out = np.full_like(time, 0.3)
+    up = (time >= 2e-6) & (time < 5e-6)
+    out[up] = 0.075 + 0.225 * np.exp(-(time[up] - 2e-6) / tau_up)
+    down = time >= 5e-6
+    out[down] = 0.3 - 0.225 * np.exp(-(time[down] - 5e-6) / tau_down)
+    write_columns(tmp_path / "range_change.txt", time, out, range_pin, np.full_like(time, 1.8))
+    return post.figures_range_change(tmp_path)
+
+
+def test_range_change_takes_the_slower_direction_in_both_orders(tmp_path):
+    slow_up = range_change_run(tmp_path, 40e-9, 10e-9)
+    assert slow_up["settle_ns"] == pytest.approx(40 * math.log(0.225 / 0.006), rel=0.02)
+    assert slow_up["settle_down_ns"] == pytest.approx(10 * math.log(0.225 / 0.006), rel=0.05)
+    slow_down = range_change_run(tmp_path, 10e-9, 40e-9)
+    assert slow_down["settle_ns"] == pytest.approx(40 * math.log(0.225 / 0.006), rel=0.02)
+    assert slow_down["out_100_v"] == pytest.approx(0.3)
+    assert slow_down["out_400_v"] == pytest.approx(0.075, abs=1e-4)
+
+
+def test_range_change_without_a_fall_fails(tmp_path):
+    with pytest.raises(post.measure.MeasureError):
+        range_change_run(tmp_path, 10e-9, 10e-9, edges=((2e-6, 1.8),))

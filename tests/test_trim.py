@@ -9,9 +9,10 @@ MV = 1e-3
 
 
 class Channel:
-    """Ideal channel: OUT = clip(G (Vsh + Vos + Vdac) + Vbuf, 0, 0.8)."""
+    """Ideal channel: OUT = clip(G (Vsh + Vos + Vdac) + Vbuf, 0, 0.8), in the 100 mA range unless told."""
 
-    def __init__(self, vos, gain_error=0.0, buffer_offset=2 * MV, dac_lsb=0.5 * MV, sign=1):
+    def __init__(self, vos, gain_error=0.0, buffer_offset=2 * MV, dac_lsb=0.5 * MV, sign=1, span=trim.RANGE_100MA):
+        self.span = span
         self.vos = vos
         self.gain_error = gain_error
         self.buffer_offset = buffer_offset
@@ -21,14 +22,14 @@ class Channel:
 
     def gain(self, gain_code):
         # 23 coarse units below the fine string, 1/16 unit a tap
-        return 24 * (1 + self.gain_error) * (23 + gain_code / 16) / 24
+        return self.span.nominal_gain * (1 + self.gain_error) * (23 + gain_code / 16) / 24
 
     def dac(self, ofs_code):
         magnitude = ofs_code & 0xF
         return magnitude * self.dac_lsb * (1 if ofs_code & 0x10 else -1)
 
     def exact(self, load_pct, ofs_code, gain_code):
-        shunt = self.sign * load_pct * 0.25 * MV
+        shunt = self.sign * load_pct * self.span.full_scale / 100
         out = self.gain(gain_code) * (shunt + self.vos + self.dac(ofs_code)) + self.buffer_offset
         return min(max(out, 0.0), 0.8)
 
@@ -41,7 +42,7 @@ class Channel:
         def residual(code):
             return abs(self.vos + self.buffer_offset / self.gain(16) + self.dac(code))
         ofs = min(range(32), key=residual)
-        gain = min(range(32), key=lambda code: abs(self.gain(code) - 24))
+        gain = min(range(32), key=lambda code: abs(self.gain(code) - self.span.nominal_gain))
         return ofs, gain
 
 
@@ -73,8 +74,8 @@ def assert_reset(error):
     assert error.gain_code == 16
 
 
-def failed_trim(channel):
-    session = trim.Trim(channel)
+def failed_trim(channel, start_ofs=0):
+    session = trim.Trim(channel, channel.span, start_ofs)
     with pytest.raises(TrimError) as caught:
         session.run()
     assert (session.ofs_code, session.gain_code) == (0, 16)
@@ -278,3 +279,89 @@ def test_failed_retrim_returns_to_reset():
     with pytest.raises(TrimError):
         session.run()
     assert (session.ofs_code, session.gain_code) == (0, 16)
+
+
+# the 400 mA range
+
+def range_400(vos, **options):
+    return Channel(vos, span=trim.RANGE_400MA, **options)
+
+
+def test_ranges_share_the_input_referred_dac_step():
+    assert trim.RANGE_100MA.shunt_volts(100) == pytest.approx(25 * MV)
+    assert trim.RANGE_400MA.shunt_volts(100) == pytest.approx(100 * MV)
+    assert trim.RANGE_400MA.shunt_volts(10) == pytest.approx(10 * MV)
+    assert trim.RANGE_400MA.nominal_gain * trim.RANGE_400MA.full_scale == pytest.approx(0.6)
+
+
+def test_400ma_known_answer():
+    channel = range_400(vos=1.3 * MV, gain_error=0.02)
+    result = trim.trim(channel, trim.RANGE_400MA)
+    # 1.3 mV plus the buffer's 2 mV over 6.12 V/V, corrected by three sink steps
+    assert (result.ofs_code, result.gain_code) == (3, 8)
+    assert (result.ofs_code, result.gain_code) == channel.best_codes()
+    assert result.offset_mv == pytest.approx(1.3 + 2 / 6.12, abs=1e-6)
+    assert result.gain_error_pct == pytest.approx(2.0, abs=1e-6)
+    assert [read[0] for read in channel.reads] == [10, 80, 10, 80]
+
+
+def test_400ma_starts_from_the_100ma_code():
+    channel = range_400(vos=-2.2 * MV, gain_error=-0.01)
+    result = trim.trim(channel, trim.RANGE_400MA, start_ofs=16 + 4)
+    assert (result.ofs_code, result.gain_code) == channel.best_codes() == (16 + 4, 20)
+    # the first line is read at the starting code, and it already holds
+    assert [read[1] for read in channel.reads] == [20, 20]
+    assert result.offset_mv == pytest.approx(-2.2 + 2 / 5.94, abs=1e-6)
+
+
+@pytest.mark.parametrize("vos_mv", [-7.0, -4.1, -0.3, 0.0, 1.7, 4.4, 7.2])
+@pytest.mark.parametrize("gain_error", [-0.035, 0.0, 0.03])
+@pytest.mark.parametrize("start_ofs", [0, 3, 16 + 5])
+def test_400ma_sweep_finds_the_best_codes(vos_mv, gain_error, start_ofs):
+    channel = range_400(vos=vos_mv * MV, gain_error=gain_error)
+    result = trim.trim(channel, trim.RANGE_400MA, start_ofs)
+    assert (result.ofs_code, result.gain_code) == channel.best_codes()
+    assert result.gain_error_pct == pytest.approx(gain_error * 100, abs=1e-6)
+
+
+def test_400ma_channel_past_the_first_lift():
+    # -7.3 mV leaves the 10% point at 18 mV, clipped, and +8 corrects only 4 mV of it
+    channel = range_400(vos=-7.3 * MV)
+    result = trim.trim(channel, trim.RANGE_400MA)
+    assert [read[1] for read in channel.reads][:4] == [0, 0, 24, 24]
+    assert result.ofs_code == channel.best_codes()[0] == 16 + 14
+    assert result.offset_mv == pytest.approx(-7.3 + 2 / 6, abs=1e-6)
+
+
+def test_400ma_clipped_start_code_is_lifted():
+    channel = range_400(vos=-7.3 * MV)
+    trim.trim(channel, trim.RANGE_400MA, start_ofs=5)
+    assert [read[1] for read in channel.reads][:4] == [5, 5, 24, 24]
+
+
+def test_400ma_swapped_sign_currents_fail():
+    error = failed_trim(range_400(vos=-3.0 * MV, sign=-1))
+    assert str(error).startswith("slope")
+
+
+@pytest.mark.parametrize("bad", [None, math.nan, "0.06", 5.0, -0.01])
+@pytest.mark.parametrize("at_call", [1, 2, 4])
+def test_400ma_garbled_reading_fails(bad, at_call):
+    channel = Garbled(bad, at_call=at_call, vos=2.1 * MV, span=trim.RANGE_400MA)
+    error = failed_trim(channel, start_ofs=3)
+    assert len(channel.reads) == at_call
+    assert len(error.readings) == at_call - 1
+
+
+def test_400ma_offset_past_the_dac_fails():
+    error = failed_trim(range_400(vos=9.0 * MV))
+    assert "offset code" in str(error)
+
+
+def test_100ma_constants_refuse_a_400ma_channel():
+    # read with the 100 mA range's shunt voltages, the slope looks right but every intercept
+    # is a quarter of the true one, so the first code is -1 and the step reads 0.125 mV
+    channel = range_400(vos=2.0 * MV)
+    with pytest.raises(TrimError) as caught:
+        trim.trim(channel)
+    assert str(caught.value).startswith("measured offset step 0.125 mV")

@@ -4,9 +4,9 @@ from khasm import trim
 from khasm.trim_bench import PRETRIM_LOW_PCT, SpiceChannel, corner_errors, errors
 
 
-def readings(low_pct, offset_v, gain):
-    low = gain * (trim.shunt_volts(low_pct) + offset_v)
-    high = gain * (trim.shunt_volts(trim.HIGH_PCT) + offset_v)
+def readings(low_pct, offset_v, gain, span=trim.RANGE_100MA):
+    low = gain * (span.shunt_volts(low_pct) + offset_v)
+    high = gain * (span.shunt_volts(trim.HIGH_PCT) + offset_v)
     return low, high
 
 
@@ -19,17 +19,29 @@ def test_errors_known_answer(low_pct, offset_mv, gain_error_pct):
     assert gain_error == pytest.approx(gain_error_pct, abs=1e-9)
 
 
+@pytest.mark.parametrize("offset_mv, gain_error_pct", [(0.3, 1.0), (-2.5, -3.0)])
+def test_errors_known_answer_in_the_400ma_range(offset_mv, gain_error_pct):
+    span = trim.RANGE_400MA
+    low, high = readings(trim.LOW_PCT, offset_mv * 1e-3, 6 * (1 + gain_error_pct / 100), span)
+    offset, gain_error = errors(trim.LOW_PCT, low, high, span)
+    assert offset == pytest.approx(offset_mv, abs=1e-9)
+    assert gain_error == pytest.approx(gain_error_pct, abs=1e-9)
+    # read as the 100 mA range, the same readings give a quarter of the offset
+    assert errors(trim.LOW_PCT, low, high)[0] == pytest.approx(offset_mv / 4, abs=1e-9)
+
+
 class Line:
     """A channel with a straight transfer, read at any load."""
 
-    def __init__(self, offset_v, gain):
+    def __init__(self, offset_v, gain, span=trim.RANGE_100MA):
         self.offset_v = offset_v
         self.gain = gain
+        self.span = span
         self.loads = []
 
     def read(self, load_pct, ofs_code, gain_code):
         self.loads.append(load_pct)
-        return self.gain * (trim.shunt_volts(load_pct) + self.offset_v)
+        return self.gain * (self.span.shunt_volts(load_pct) + self.offset_v)
 
 
 def test_corner_errors_read_the_points_asked_for():
@@ -63,6 +75,21 @@ def test_channel_sets_codes_load_and_conditions_before_each_reading():
     # reset reloads the deck's temperature, so the corner's comes after it
     assert session.commands.index("option temp=-40.0") > session.commands.index("reset")
     assert session.commands[-1] == "op"
+
+
+def test_corner_errors_in_the_400ma_range():
+    channel = Line(1.1e-3, 6 * 1.004, trim.RANGE_400MA)
+    offset, gain_error = corner_errors(channel, trim.OFS_RESET, trim.GAIN_RESET, trim.LOW_PCT)
+    assert offset == pytest.approx(1.1, abs=1e-9)
+    assert gain_error == pytest.approx(0.4, abs=1e-9)
+
+
+@pytest.mark.parametrize("span, index", [(trim.RANGE_100MA, 0), (trim.RANGE_400MA, 1)])
+def test_channel_selects_its_range(span, index):
+    session = FakeSession()
+    SpiceChannel(session, {"temp": 27.0, "vdd": 1.8, "vrail": 1.3}, span).read(10, 0, 16)
+    assert f"alterparam range={index}" in session.commands
+    assert session.commands.index(f"alterparam range={index}") < session.commands.index("reset")
 
 
 def test_reversed_channel_negates_the_load():
