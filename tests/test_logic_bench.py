@@ -13,9 +13,9 @@ def read(name):
 
 
 def test_counts_known_answer():
-    assert logic_bench.counts(read("clean.log")) == (4211, 0)
-    assert logic_bench.counts(read("reset_clean.log")) == (54, 0)
-    assert logic_bench.counts(read("failing.log")) == (4211, 4068)
+    assert logic_bench.counts(read("clean.log")) == (12845, 0)
+    assert logic_bench.counts(read("reset_clean.log")) == (246, 0)
+    assert logic_bench.counts(read("failing.log")) == (12845, 11980)
 
 
 @pytest.mark.parametrize("log", [
@@ -46,9 +46,16 @@ def test_bench_passes_the_register(tmp_path, monkeypatch, capsys):
 
 
 @pytest.mark.parametrize("old, new", [
-    ("GAIN <= WDATA[9:5];", "GAIN <= WDATA[8:4];"),
+    ("gain[WDATA[10]]   <= WDATA[9:5];", "gain[WDATA[10]]   <= WDATA[8:4];"),
     ("localparam logic [4:0] GAIN_RESET = 5'd16;", "localparam logic [4:0] GAIN_RESET = 5'd15;"),
     ("end else if (WE) begin", "end else begin"),
+    ("offset[WDATA[10]] <= WDATA[4:0];", "offset[WDATA[9]] <= WDATA[4:0];"),
+    ("gain[WDATA[10]]   <= WDATA[9:5];", "gain[0]   <= WDATA[9:5];"),
+    ("gain   <= {2{GAIN_RESET}};", "gain[0] <= GAIN_RESET;"),
+    ("assign OFS  = offset[RANGE];", "assign OFS  = offset[!RANGE];"),
+    ("assign GAIN = gain[RANGE];", "assign GAIN = gain[0];"),
+    ("assign RSEL = RANGE;", "assign RSEL = 1'b0;"),
+    ("assign RSEL = RANGE;", "always_ff @(posedge CLK) RSEL <= RANGE;"),
 ])
 def test_bench_catches_a_wrong_register(tmp_path, monkeypatch, capsys, old, new):
     text = logic_bench.RTL.read_text()
