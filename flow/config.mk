@@ -14,10 +14,13 @@ export CORNERS = slow fast
 export SLOW_LIB_FILES = $(KIT_LIB)/sky130_fd_sc_hd__ss_100C_1v60.lib
 export FAST_LIB_FILES = $(KIT_LIB)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 
-# the power straps need a core of about 30 um a side (PDN-0185)
-export DIE_AREA = 0 0 60 60
-export CORE_AREA = 10 10 50 50
+# two code pairs with their port buffers fill about half of a core 50 um a side; the power straps need 30 um at least (PDN-0185)
+export DIE_AREA = 0 0 70 70
+export CORE_AREA = 10 10 60 60
 export PLACE_DENSITY = 0.40
+
+# hold repair would otherwise pick this delay buffer, which has drc trouble inside a macro
+export DONT_USE_CELLS += sky130_fd_sc_hd__clkdlybuf4s15_1
 
 export HOLD_SLACK_MARGIN = 0.1
 export SETUP_SLACK_MARGIN = 0.1

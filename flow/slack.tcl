@@ -17,6 +17,25 @@ set_propagated_clock [all_clocks]
 report_checks -path_delay min_max -corner slow -format full_clock_expanded
 report_checks -path_delay min_max -corner fast -format full_clock_expanded
 
+# every RANGE output must be timed from RANGE by its max delay, which a false path would drop from the worst slack
+set range_outputs [lmap port [get_ports {OFS[*] GAIN[*] RSEL}] { get_full_name $port }]
+foreach corner {slow fast} {
+    report_checks -from [get_ports RANGE] -path_delay max -corner $corner -format end \
+        -group_path_count 100 -endpoint_path_count 1
+    set timed {}
+    foreach end [find_timing_paths -from [get_ports RANGE] -path_delay max -corner $corner \
+                     -group_path_count 100 -endpoint_path_count 1] {
+        if {[$end is_path_delay]} { lappend timed [get_full_name [$end pin]] }
+    }
+    set missing {}
+    foreach port $range_outputs {
+        if {$port ni $timed} { lappend missing $port }
+    }
+    if {[llength $missing]} {
+        error "RANGE has no max delay to [join $missing {, }] at $corner"
+    }
+}
+
 foreach corner {slow fast} {
     puts "slack $corner setup [sta::worst_slack -corner $corner -max]"
     puts "slack $corner hold [sta::worst_slack -corner $corner -min]"
