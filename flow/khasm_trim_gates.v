@@ -2,9 +2,11 @@ module khasm_trim_gates (
     input  CLK,
     input  RST_N,
     input  WE,
-    input  WDATA9, WDATA8, WDATA7, WDATA6, WDATA5, WDATA4, WDATA3, WDATA2, WDATA1, WDATA0,
+    input  RANGE,
+    input  WDATA10, WDATA9, WDATA8, WDATA7, WDATA6, WDATA5, WDATA4, WDATA3, WDATA2, WDATA1, WDATA0,
     output OFS4, OFS3, OFS2, OFS1, OFS0,
     output GAIN4, GAIN3, GAIN2, GAIN1, GAIN0,
+    output RSEL,
     inout  VDD,
     inout  VSS
 );
@@ -13,9 +15,11 @@ module khasm_trim_gates (
         .CLK(CLK),
         .RST_N(RST_N),
         .WE(WE),
-        .WDATA({WDATA9, WDATA8, WDATA7, WDATA6, WDATA5, WDATA4, WDATA3, WDATA2, WDATA1, WDATA0}),
+        .RANGE(RANGE),
+        .WDATA({WDATA10, WDATA9, WDATA8, WDATA7, WDATA6, WDATA5, WDATA4, WDATA3, WDATA2, WDATA1, WDATA0}),
         .OFS({OFS4, OFS3, OFS2, OFS1, OFS0}),
         .GAIN({GAIN4, GAIN3, GAIN2, GAIN1, GAIN0}),
+        .RSEL(RSEL),
         .VDD(VDD),
         .VSS(VSS)
     );

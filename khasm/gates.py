@@ -15,11 +15,11 @@ from khasm.spice_session import logical_lines
 
 TOP = "khasm_trim_gates"
 TOP_PORTS = (
-    ["CLK", "RST_N", "WE"]
-    + [f"WDATA{bit}" for bit in range(9, -1, -1)]
+    ["CLK", "RST_N", "WE", "RANGE"]
+    + [f"WDATA{bit}" for bit in range(10, -1, -1)]
     + [f"OFS{bit}" for bit in range(4, -1, -1)]
     + [f"GAIN{bit}" for bit in range(4, -1, -1)]
-    + ["VDD", "VSS"]
+    + ["RSEL", "VDD", "VSS"]
 )
 SUPPLIES = {"VPWR": "VDD", "VPB": "VDD", "VGND": "VSS", "VNB": "VSS"}
 CELL_PREFIX = "sky130_fd_sc_hd__"

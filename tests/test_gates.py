@@ -31,15 +31,13 @@ def test_stub_keeps_port_order(kit):
 
 
 def test_top_port_order():
-    assert gates.TOP_PORTS[:4] == ["CLK", "RST_N", "WE", "WDATA9"]
-    assert gates.TOP_PORTS[12:14] == ["WDATA0", "OFS4"]
-    assert gates.TOP_PORTS[17:19] == ["OFS0", "GAIN4"]
-    assert gates.TOP_PORTS[-3:] == ["GAIN0", "VDD", "VSS"]
-    assert len(gates.TOP_PORTS) == 25
+    assert gates.TOP_PORTS == (
+        "CLK RST_N WE RANGE WDATA10 WDATA9 WDATA8 WDATA7 WDATA6 WDATA5 WDATA4 WDATA3 WDATA2 WDATA1 WDATA0 "
+        "OFS4 OFS3 OFS2 OFS1 OFS0 GAIN4 GAIN3 GAIN2 GAIN1 GAIN0 RSEL VDD VSS").split()
 
 
 def test_netlist_passes(kit, netlist):
-    assert gates.check(netlist, kit) == 4
+    assert gates.check(netlist, kit) == 5
 
 
 @pytest.mark.parametrize("old, new", [
@@ -50,6 +48,9 @@ def test_netlist_passes(kit, netlist):
     ("sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__buf_16"),
     ("VDD VSS\n", "VSS VDD\n"),
     ("WDATA9 WDATA8", "WDATA8 WDATA9"),
+    ("WE RANGE WDATA10", "WE WDATA10 RANGE"),
+    ("GAIN0 RSEL VDD", "GAIN0 VDD"),
+    ("RST_N WE RANGE", "RST_N WE"),
     (".SUBCKT khasm_trim_gates", ".SUBCKT khasm_trim"),
     ("X3 OFS0", "R3 OFS0"),
 ])
