@@ -57,7 +57,7 @@ build/logic/khasm_trim.spice: $(FLOW_RESULTS)/6_final.odb flow/write_gates.tcl f
 	$(ENV) yosys -q -l build/logic/yosys.log -s flow/gates.ys
 	$(ENV) $$PYTHON -m khasm.gates check $(KIT_CELLS) $@ --verilog build/logic/khasm_trim_pg.v || { rm -f $@; exit 1; }
 
-# outside ci: reset, one write and write enable low on the gates at typical, about a minute
+# outside ci: reset, a write to each pair, RANGE toggled and write enable low on the gates at typical, about a minute
 gates_sim: build/logic/khasm_trim.spice tb/khasm_trim_gates.sp
 	@printf 'set ngbehavior=hsa\nset num_threads=1\n' >build/logic/.spiceinit
 	$(ENV) cd build/logic && ngspice -b ../../tb/khasm_trim_gates.sp >gates_sim.log 2>&1
