@@ -1,8 +1,8 @@
 SHELL := /bin/bash
 ENV := source ./env.sh &&
-LEAVES := khasm_bias khasm_ota khasm_pass khasm_vcref khasm_rarray khasm_taps khasm_dac khasm_buf
+LEAVES := khasm_bias khasm_ota khasm_pass khasm_vcref khasm_rarray khasm_range khasm_taps khasm_dac khasm_buf
 NETLISTS := $(patsubst %,build/xschem/%.spice,$(LEAVES))
-DRAWN := khasm_ota khasm_pass khasm_rarray
+DRAWN := khasm_ota khasm_pass khasm_rarray khasm_range
 LAYOUTS := $(foreach cell,$(DRAWN),build/layout/$(cell)/$(cell).gds)
 CONFIG ?= signoff/khasm.toml
 BENCH ?= function
