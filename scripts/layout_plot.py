@@ -10,7 +10,7 @@ import klayout.db as db
 import klayout.lay as lay
 
 ROOT = Path(__file__).resolve().parent.parent
-CELLS = ["khasm_ota", "khasm_pass", "khasm_rarray"]
+CELLS = ["khasm_ota", "khasm_pass", "khasm_rarray", "khasm_range"]
 GAP = 10.0
 
 
