@@ -13,7 +13,7 @@ gpa load 0 pct 0 {full_scale/100}
 xbias vdd 0 ib_ota ib_buf nb ib_dacn khasm_bias
 xcore vdd 0 sp sn x1 x4 g outr t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31 ib_ota vc nb range khasm_core
 xvcref sn vc nb 0 khasm_vcref
-xdac x1 x4 ofs4 ofs3 ofs2 ofs1 ofs0 vdd 0 nb ib_dacn khasm_dac
+xdac x1 x4 ofs4 ofs3 ofs2 ofs1 ofs0 vdd 0 nb ib_dacn range khasm_dac
 xbuf t16 out out vdd 0 ib_buf khasm_buf
 
 * a second ota with its output held by a source: gain is transconductance over output conductance

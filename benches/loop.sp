@@ -12,10 +12,10 @@ xota vdd 0 sn inn g_drive ib_ota khasm_ota
 vprobe g g_drive dc 0 ac 0
 iprobe 0 g_drive dc 0 ac 0
 xrange x1 x4 inn g range sn nb vdd 0 khasm_range
-xpass g x4 outr vc nb 0 khasm_pass
+xpass g x4 outr vc nb 0 range khasm_pass
 xvcref sn vc nb 0 khasm_vcref
 xres sp x1 x4 outr t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31 0 khasm_rarray
-xdac x1 x4 ofs4 ofs3 ofs2 ofs1 ofs0 vdd 0 nb ib_dacn khasm_dac
+xdac x1 x4 ofs4 ofs3 ofs2 ofs1 ofs0 vdd 0 nb ib_dacn range khasm_dac
 cw_g g 0 10f
 cw_x1 x1 0 20f
 cw_x4 x4 0 20f

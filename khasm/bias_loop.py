@@ -26,7 +26,7 @@ vsupply vdd 0 {{vdd}}
 xbias vdd 0 ib_ota ib_buf nb ib_dacn drive load khasm_bias_open
 
 * the bias block's loads
-xdac x x code code code code code vdd 0 nb ib_dacn khasm_dac
+xdac x x code code code code code vdd 0 nb ib_dacn 0 khasm_dac
 rcode code 0 1k
 vrail rail 0 {{vrail}}
 xrg rail x 0 sky130_fd_pr__res_high_po_5p73 L=7.545 mult=1 m=1

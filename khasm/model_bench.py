@@ -58,14 +58,14 @@ xrange x x4 inn_mux g range sn nb vdd 0 khasm_range
 vs x4 s 0
 vgate g 0 0.8
 xvcref sn vc nb 0 khasm_vcref
-xpass g s outr_p vc nb 0 khasm_pass
+xpass g s outr_p vc nb 0 range khasm_pass
 vo outr_p outr 0
 xres sp x x4 outr t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31 0 khasm_rarray
 
 * a second pass device fed with a current, as the loop feeds it, for the noise at outr
 ipn 0 s_n {current}
 vgn g_n 0 {{vgate_n}}
-xpass_n g_n s_n outr_n vc nb 0 khasm_pass
+xpass_n g_n s_n outr_n vc nb 0 range khasm_pass
 lon outr_n outr_held 1g
 von outr_held 0 0.3
 ion 0 outr_n dc 0 ac 1
@@ -81,7 +81,7 @@ rofs3 ofs3_src ofs3 1k
 rofs2 ofs2_src ofs2 1k
 rofs1 ofs1_src ofs1 1k
 rofs0 ofs0_src ofs0 1k
-xdac xd xd ofs4 ofs3 ofs2 ofs1 ofs0 vdd 0 nb ib_dacn khasm_dac
+xdac xd xd ofs4 ofs3 ofs2 ofs1 ofs0 vdd 0 nb ib_dacn range khasm_dac
 lxd xd xd_held 1g
 vxd xd_held 0 {{vrail}}
 ixd 0 xd dc 0 ac 1

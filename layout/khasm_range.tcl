@@ -49,7 +49,7 @@ proc odd {xs} {
 }
 
 # cap, with every device of the cell under its plate. The bottom plate is
-# metal3 at vss, so the nets below run on metal1 and metal2 only.
+# metal3 at sn, so the nets below run on metal1 and metal2 only.
 place CC sky130_fd_pr__cap_mim_m3_1 11.0 11.0 11.2 11.2 w 22 l 22
 set west -0.2
 set east 23.66
@@ -227,7 +227,7 @@ rect metal1 [expr {$mrn_x - 0.16}] 2.765 [expr {$mrn_x + 0.16}] 3.45
 rect metal2 [expr {$mrn_x - 0.16}] $south [expr {$mrn_x + 0.16}] 3.2
 pin NB metal2 [expr {$mrn_x - 0.16}] $south [expr {$mrn_x + 0.16}] [expr {$south + 0.5}]
 
-# vss rail, substrate rings and bottom plate
+# vss rail and substrate rings
 set rail_y 1.4
 rect metal1 [expr {$min_x - 0.905}] [expr {$rail_y - 0.2}] [expr {$mcn_x + 0.915}] [expr {$rail_y + 0.2}]
 vertical metal1 [expr {$min_x - 0.79}] [expr {$rail_y - 0.2}] 6.2
@@ -236,11 +236,15 @@ rect metal1 [expr {$mrn_x - 4.715}] 3.5 [expr {$mrn_x - 4.03}] 3.8
 vertical metal1 [expr {$mcn_x + 0.8}] [expr {$rail_y - 0.2}] 5.8
 vertical metal1 $mhn_x [expr {$rail_y - 0.2}] 2.4
 vertical metal1 5.5 $south $rail_y
-via1 5.5 -0.7
-rect metal2 5.34 -0.9 6.5 -0.5
+pin VSS metal1 5.385 $south 5.615 [expr {$south + 0.5}]
+
+# bottom plate to sn, from the pin down the west edge and under the vss
+# stub to the plate's south edge
+via1 0.1 4.25
+rect metal2 -0.06 -0.9 0.26 4.25
+rect metal2 -0.06 -0.9 6.5 -0.5
 via2 6.2 -0.7
 rect metal3 5.9 -1.1 6.5 -0.1
-pin VSS metal1 5.385 $south 5.615 [expr {$south + 0.5}]
 
 gds write khasm_range
 quit -noprompt

@@ -6,6 +6,19 @@ S {}
 E {}
 T {sign-magnitude offset dac on 1 uA units, with the i0 source} -800 -660 0 0 0.4 0.4 {}
 T {i0 source, 10 units, 10 uA into the pass source on its own port} -360 -390 0 0 0.2 0.2 {}
+T {i0 halved in the 400 mA range with the sink in khasm_pass: its drift and noise} -360 -640 0 0 0.2 0.2 {}
+T {read 4 times larger through 2 kohm; units 5 to 9 leave through msi} -360 -615 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} -100 -450 0 0 {name=MPI[9:5] L=4 W=20 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -80 -480 0 1 {name=l200 lab=VDD}
+C {lab_pin.sym} -80 -420 0 1 {name=l201 lab=IH}
+C {lab_pin.sym} -80 -450 0 1 {name=l202 lab=VDD}
+C {lab_pin.sym} -120 -450 0 0 {name=l203 lab=IB_DACN}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 -450 0 0 {name=MSI L=0.35 W=2.5 nf=5 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 80 -450 0 0 {name=l204 lab=RSEL}
+C {lab_pin.sym} 120 -480 0 1 {name=l205 lab=IH}
+C {lab_pin.sym} 120 -450 0 1 {name=l206 lab=VDD}
+C {lab_pin.sym} 120 -420 0 1 {name=l207 lab=I0}
+T {lvt, 0.5 um a unit, conducts with x4 at 1.07 V; off, the units rise into triode} 40 -380 0 0 0.2 0.2 {}
 T {diode of four units at 4 uA for a 1 us slew at power-up} -360 -120 0 0 0.2 0.2 {}
 T {source units 20 / 4, 1 uA each in weak to moderate inversion for 0.21 V of headroom} -360 -80 0 0 0.2 0.2 {}
 T {80 um2 for 1 % matching} -360 -50 0 0 0.2 0.2 {}
@@ -82,7 +95,8 @@ C {iopin.sym} -800 -420 0 0 {name=p3 lab=VDD}
 C {iopin.sym} -800 -380 0 0 {name=p4 lab=VSS}
 C {iopin.sym} -800 -340 0 0 {name=p5 lab=NB}
 C {ipin.sym} -800 -300 0 0 {name=p6 lab=IB_DACN}
-C {sky130_fd_pr/pfet_01v8.sym} -300 -450 0 0 {name=MPI[9:0] L=4 W=20 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
+C {ipin.sym} -800 -220 0 0 {name=p8 lab=RSEL}
+C {sky130_fd_pr/pfet_01v8.sym} -300 -450 0 0 {name=MPI[4:0] L=4 W=20 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -280 -480 0 1 {name=l1 lab=VDD}
 C {lab_pin.sym} -280 -420 0 1 {name=l2 lab=I0}
 C {lab_pin.sym} -280 -450 0 1 {name=l3 lab=VDD}

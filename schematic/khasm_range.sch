@@ -44,9 +44,10 @@ C {lab_pin.sym} 320 70 0 1 {name=l18 lab=G}
 C {lab_pin.sym} 320 100 0 1 {name=l19 lab=VDD}
 C {lab_pin.sym} 320 130 0 1 {name=l20 lab=Q}
 T {about 1 pF, as much again as the pass gate: 63 deg at fast_cold, full scale, 400 mA range} 540 20 0 0 0.2 0.2 {}
+T {returned to sn, which g follows: to vss it drew the sensed rail's ripple from the ota} 540 45 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 600 100 0 0 {name=CC model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
 C {lab_pin.sym} 600 70 0 1 {name=l21 lab=Q}
-C {lab_pin.sym} 600 130 0 1 {name=l22 lab=VSS}
+C {lab_pin.sym} 600 130 0 1 {name=l22 lab=SN}
 T {idle plate held at a replica of the pass gate, so that closing the switch does not kick g} -60 260 0 0 0.2 0.2 {}
 T {replica: the pass device's current density at 50 mA in the 100 mA range, from sn} -60 290 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 400 0 0 {name=MR L=0.75 W=8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
