@@ -18,7 +18,25 @@ C {lab_pin.sym} 80 -450 0 0 {name=l204 lab=RSEL}
 C {lab_pin.sym} 120 -480 0 1 {name=l205 lab=IH}
 C {lab_pin.sym} 120 -450 0 1 {name=l206 lab=VDD}
 C {lab_pin.sym} 120 -420 0 1 {name=l207 lab=I0}
-T {lvt, 0.5 um a unit, conducts with x4 at 1.07 V; off, the units rise into triode} 40 -380 0 0 0.2 0.2 {}
+T {lvt, 0.5 um a unit, conducts with x4 at 1.07 V} 40 -380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 -450 0 0 {name=MDI L=0.35 W=2.5 nf=5 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 280 -450 0 0 {name=l208 lab=RSEL_B}
+C {lab_pin.sym} 320 -480 0 1 {name=l209 lab=IH}
+C {lab_pin.sym} 320 -450 0 1 {name=l210 lab=VDD}
+C {lab_pin.sym} 320 -420 0 1 {name=l211 lab=DUMP}
+T {steered to the dump in the 400 mA range. Left open, units 5 to 9 fell} 240 -560 0 0 0.2 0.2 {}
+T {into triode and their channel charge moved ib_dacn by 10 mV for 500 ns} 240 -535 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 500 -450 0 0 {name=MRP L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 480 -450 0 0 {name=l212 lab=RSEL}
+C {lab_pin.sym} 520 -480 0 1 {name=l213 lab=VDD}
+C {lab_pin.sym} 520 -450 0 1 {name=l214 lab=VDD}
+C {lab_pin.sym} 520 -420 0 1 {name=l215 lab=RSEL_B}
+C {sky130_fd_pr/nfet_01v8.sym} 700 -450 0 0 {name=MRN L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 680 -450 0 0 {name=l216 lab=RSEL}
+C {lab_pin.sym} 720 -480 0 1 {name=l217 lab=RSEL_B}
+C {lab_pin.sym} 720 -450 0 1 {name=l218 lab=VSS}
+C {lab_pin.sym} 720 -420 0 1 {name=l219 lab=VSS}
+T {range inverter} 480 -380 0 0 0.2 0.2 {}
 T {diode of four units at 4 uA for a 1 us slew at power-up} -360 -120 0 0 0.2 0.2 {}
 T {source units 20 / 4, 1 uA each in weak to moderate inversion for 0.21 V of headroom} -360 -80 0 0 0.2 0.2 {}
 T {80 um2 for 1 % matching} -360 -50 0 0 0.2 0.2 {}
