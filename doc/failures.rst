@@ -336,3 +336,51 @@ A first draw of each DAC bit's mismatch apart from I0's gave a bit error of
 2.5% sigma, mostly the shared gate line, and put false 7 to 8 carry errors
 into the trim's secant step. Each bit is now drawn as a departure from I0 of
 its side (0.5% to 1.0% sigma).
+
+The 400 mA range
+----------------
+
+Phase margin lost to the INN mux
+  The mux puts about 500 ohm and the switches' capacitance in series with the
+  OTA's inverting input. At fast_cold in the 100 mA range, pm_sense_loop at
+  full scale fell from 58.39 to 56.80 degrees and pm_sense_loop_dac at code 31
+  from 57.24 to 55.36 degrees, a loss of 1.6 to 1.9 degrees (``signoff sim
+  signoff/khasm.toml loop --corner fast_cold``, schematic, before and after
+  the mux). The extracted core before the mux gave 57.91 and 57.00 degrees.
+  The loss stays under 2 degrees, so the mux and compensation were kept.
+
+Sense loop at 32 degrees in the 400 mA range
+  With Rg four times larger, the loop's feedback factor at X4 rose about
+  three times and the first cut, with no compensation switched by RANGE,
+  had 32 degrees of margin at fast_cold and full scale. A MIM capacitor of
+  22 by 22 um, switched onto G in the 400 mA range, brought it to 63.4
+  degrees (``signoff sim ... loop --at range=1``, schematic).
+
+Ripple rejection of 37.9 dB in the 400 mA range
+  The switched capacitor's bottom plate was on VSS, so it drew the sensed
+  rail's ripple from the OTA's output through G, which follows SN. With the
+  plate returned to SN the ripple bench gives 68.3 and 65.2 dB at 5% and
+  100% of full scale at tt, and the margin at fast_cold rose from 63.4 to
+  64.7 degrees (``signoff sim ... ripple --at range=1``, schematic).
+
+Noise of 61.3 uV in the 400 mA range
+  I0's source and sink noise and drift are read four times larger through
+  the 2 kohm of RG1 to RG4. With the whole 10 uA of I0 the noise bench gave
+  61.3 uV rms at tt. Five of the ten source units in khasm_dac and five of
+  the ten sink units in khasm_pass are now switched off by RANGE, which
+  gives 57.1 and 57.5 uV at 5% and 100% of full scale (``signoff sim ...
+  noise --at range=1``, schematic). The drift of I0 between its source and
+  sink from 27 C to the corner was -82 nA at fast_hot, -114 nA at fast_cold,
+  -26 nA at slow_cold and -123 nA at slow_hot before the halving. Drawing
+  both halves from one bias branch was tried first and left the drift no
+  smaller.
+
+Range change settling in 252 ns
+  When RANGE rose, the five idle I0 source units were simply cut off from
+  I0. Their drains rose to VDD, the units fell into triode and their channel
+  charge, 80 um2 a unit, moved IB_DACN by 10 mV. The DAC's currents then
+  recovered with the bias line's own slow time constant, and OUT took 252 ns
+  to come within 1% of full scale after RANGE fell (``signoff sim ...
+  range_change --corner tt``, schematic). The idle units are now steered to
+  the DAC's dump, which sits near X4's level, so they stay in saturation.
+  The same bench now settles in 83 ns.
