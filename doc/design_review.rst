@@ -6,6 +6,9 @@ by hand calculation from the kit's model cards, with no simulation. Each row
 names the fix taken and the bench or test of this project that now covers the
 case. Rows R10 to R16 come from a second reading, made once the first cut of
 the channel existed; R10 and R11 were simulated here, and both cases held.
+Rows R17 to R21 come from a third reading, of the plan for the 400 mA range,
+and R22 and R24 from a fourth, of the plan for the whole macro. R23 and R25
+concern blocks not drawn yet and are not listed.
 
 .. list-table::
    :header-rows: 1
@@ -149,7 +152,7 @@ the channel existed; R10 and R11 were simulated here, and both cases held.
      - medium
      - The I0 sink sits in khasm_pass on the DAC's NMOS unit gate line NB.
        The cascode bias VC comes from khasm_vcref, a replica of the cascode
-       referred to SP, which draws nothing from X. The cascode's bulk is at
+       referred to SN (R22), which draws nothing from X. The cascode's bulk is at
        its source.
      - LVS of khasm_pass; rows d_headroom_pass, d_headroom_cascode and
        d_headroom_sink.
@@ -159,3 +162,67 @@ the channel existed; R10 and R11 were simulated here, and both cases held.
      - Both are printed and given in the datasheet.
      - stretch rows power_up_peak and power_up_valid (``function`` bench),
        overload_clip and overload_recovery (``overload`` bench).
+   * - R17
+     - With Rg at 2 kohm the loop factor at fast_cold, full scale, rises from
+       0.32 to 0.66 and the crossover about doubles, so one compensation
+       network leaves about 38 degrees, and an INN mux sized for the old
+       crossover costs about 6 degrees more.
+     - high
+     - A 22 by 22 um MIM capacitor from G to SN, switched in by RANGE, with
+       its idle plate held at G's level by a replica of the pass gate
+       (khasm_range). The mux is about 500 ohm and costs the 100 mA range
+       1.6 to 1.9 degrees at fast_cold.
+     - rows pm_sense_loop_400, pm_sense_loop_dac_400 and
+       pm_sense_loop_dac_low_400 (``loop`` bench, extracted core);
+       range_change for the kick on G.
+   * - R18
+     - The trim procedure's constants belonged to the 100 mA range. At 6 V/V
+       the slope window rejects every part, or every intercept reads a
+       quarter of the true offset.
+     - medium
+     - Full-scale shunt voltage, nominal gain and slope window are
+       parameters of the range (``khasm/trim.py``). The offset and DAC step
+       stay input-referred millivolts.
+     - tests of the trim in each range (known answer, swapped-sign currents,
+       garbled reading, offset past the first lift); rows
+       offset_trimmed_400 and gain_error_trimmed_400 over 30 samples a
+       corner.
+   * - R19
+     - I0's source against sink drift reads four times larger through
+       2 kohm, 0.2 to 0.3 mV against 0.1 mV.
+     - medium
+     - I0 halved in the 400 mA range: five of the ten source units in
+       khasm_dac are steered to the DAC's dump and five of the ten sink
+       units in khasm_pass are switched off. One bias branch for both
+       halves was tried first and left the drift no smaller.
+     - rows offset_trimmed_400 and gain_error_trimmed_400 (``trim`` bench).
+   * - R20
+     - The noise sum for the 400 mA range was 61.3 uV against 60 uV, mostly
+       I0's noise current read through Rout.
+     - medium
+     - The same halving of I0 as R19. The schematic gives 57.1 and 57.5 uV
+       at tt.
+     - row noise_400 (``noise`` bench).
+   * - R21
+     - A RANGE toggle at 50% of full scale is an overload one way, and the
+       same happens in use whenever RANGE falls before the PA current does.
+     - medium
+     - The toggle is judged with 50 mA held, which both ranges read. The
+       datasheet states the order: RANGE high before the PA current exceeds
+       100 mA, low only after it has fallen below.
+     - row range_change at every corner, both directions; the wrong order
+       leaves the 100 mA range overloaded, which rows overload_clip and
+       overload_recovery judge at 150 and 250 mA.
+   * - R22
+     - With VC taken from SP, X4 falls 75 mV further than VC in the 400 mA
+       range at full scale, leaving the pass device 0.074 V at slow_cold
+       against the 0.1 V of d_headroom_pass.
+     - high
+     - khasm_vcref is referred to SN in both ranges.
+     - rows d_headroom_pass and d_headroom_pass_400 at every corner.
+   * - R24
+     - Two code pairs need about 840 um2 of cells, 55% of a 40 um core at a
+       placement density of 0.40, and global placement stops.
+     - medium
+     - The register's core is 50 um a side.
+     - the ``flow`` bench's route and slack rows.

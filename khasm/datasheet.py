@@ -71,6 +71,35 @@ DESIGN_LINES = [
     ("vdd_unpowered", "VDD lifted by the rail with VDD open", EXTRACTED),
 ]
 
+# rows of the 400 mA range
+RANGE_LINES = [
+    ("bandwidth_400", "-3 dB bandwidth", EXTRACTED),
+    ("settling_400", "settling to 1%, 40 to 360 mA step", EXTRACTED),
+    ("offset_trimmed_400", "input offset after trim", EXTRACTED),
+    ("gain_error_trimmed_400", "gain error after trim", EXTRACTED),
+    ("offset_pretrim_400", "input offset before trim", EXTRACTED),
+    ("gain_error_pretrim_400", "gain error before trim", EXTRACTED),
+    ("gain_code_inside_400", "gain code found by trim", EXTRACTED),
+    ("trim_swapped_rejected_400", "trim with reversed current rejected", EXTRACTED),
+    ("pm_sense_loop_400", "sense-loop phase margin", EXTRACTED),
+    ("pm_sense_loop_dac_400", "sense-loop phase margin, 100% FS, OFS 15, 0, 31", EXTRACTED),
+    ("pm_sense_loop_dac_low_400", "sense-loop phase margin, 5% FS, OFS 0, 31", EXTRACTED),
+    ("pm_buffer_400", "buffer phase margin", EXTRACTED),
+    ("loop_gain_low_400", "sense-loop gain at 5% FS", EXTRACTED),
+    ("bandwidth_low_residual_400", "bandwidth, 5% FS, residual offset -0.5 mV", EXTRACTED),
+    ("supply_current_400", "supply current at full scale", EXTRACTED),
+    ("noise_400", "input noise, 1 kHz to 5 MHz", EXTRACTED),
+    ("ripple_rejection_400", "rail ripple rejection at 1 MHz", EXTRACTED),
+    ("function_corners_400", "output error from power-up, codes written", EXTRACTED),
+    ("d_headroom_pass_400", "drop across the pass device, full scale", EXTRACTED),
+    ("d_headroom_cascode_400", "drop across the output cascode, full scale", EXTRACTED),
+    ("d_headroom_sink_400", "D for the I0 sink, 5% FS, -1.0 mV", EXTRACTED),
+    ("gate_headroom_low_400", "pass gate above the OTA's 70 dB span, full scale", EXTRACTED),
+    ("gate_headroom_high_400", "OTA's 70 dB span above the pass gate, 5% FS", EXTRACTED),
+    ("ota_gain_400", "OTA gain at the corner's gate voltage", EXTRACTED),
+    ("range_change", "OUT settled to 1% FS after RANGE changes, 50 mA", EXTRACTED),
+]
+
 
 class TableError(ValueError):
     pass
@@ -167,10 +196,15 @@ CONDITIONS = [
     (re.compile(r"overload_ma=(\S+)"), r"\1 mA"),
 ]
 
+# the range is named by the table that a line sits in
+UNNAMED = re.compile(r"range=\S+")
+
 
 def condition_text(condition):
     items = []
     for item in condition.split():
+        if UNNAMED.fullmatch(item):
+            continue
         for pattern, words in CONDITIONS:
             item = pattern.sub(words, item)
         items.append(item)
@@ -213,6 +247,8 @@ BEGIN = "<!-- electrical table, written by python3 -m khasm.datasheet -->"
 END = "<!-- end of the electrical table -->"
 DESIGN_BEGIN = "<!-- design rows, written by python3 -m khasm.datasheet -->"
 DESIGN_END = "<!-- end of the design rows -->"
+RANGE_BEGIN = "<!-- 400 mA range, written by python3 -m khasm.datasheet -->"
+RANGE_END = "<!-- end of the 400 mA range -->"
 
 
 def into_readme(text, table_text, begin=BEGIN, end_marker=END):
@@ -230,15 +266,17 @@ def main(argv):
     readme = Path(argv[3])
     try:
         values = read_values(argv[1])
-        lines, design = table(values), table(values, DESIGN_LINES)
+        lines, design, ranged = table(values), table(values, DESIGN_LINES), table(values, RANGE_LINES)
         text = into_readme(readme.read_text(), markdown(lines))
         text = into_readme(text, markdown(design), DESIGN_BEGIN, DESIGN_END)
+        text = into_readme(text, markdown(ranged), RANGE_BEGIN, RANGE_END)
     except (TableError, KeyError, OSError) as error:
         print(f"khasm.datasheet: {error}", file=sys.stderr)
         return 1
     run = "signoff run signoff/khasm.toml"
     Path(argv[2]).write_text(restructured(lines, run))
     Path(argv[2]).with_name("design_rows.rst").write_text(restructured(design, run))
+    Path(argv[2]).with_name("range_rows.rst").write_text(restructured(ranged, run))
     readme.write_text(text)
     return 0
 

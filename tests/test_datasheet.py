@@ -82,3 +82,8 @@ def test_condition_words():
     assert datasheet.condition_text("load_pct=100 ofs_code=15") == "100% FS, OFS 15"
     assert datasheet.condition_text("overload_ma=250") == "250 mA"
     assert datasheet.condition_text("") == ""
+
+
+def test_range_is_left_to_the_table():
+    assert datasheet.condition_text("load_pct=5 range=1") == "5% FS"
+    assert datasheet.condition_text("range=1.0 ofs_code=31") == "OFS 31"

@@ -134,6 +134,13 @@ Rows of the design's own and the logic, from the same run:
 
 <!-- end of the design rows -->
 
+Rows of the 400 mA range, from the same run, with RANGE high and the limits
+taken in that range's own full scale:
+
+<!-- 400 mA range, written by python3 -m khasm.datasheet -->
+
+<!-- end of the 400 mA range -->
+
 `signoff run signoff/khasm_core.toml` passes DRC, LVS and the sense loop's
 phase margin on the drawn core alone (57.9 deg worst, fast_cold, full scale).
 
