@@ -384,3 +384,27 @@ Range change settling in 252 ns
   range_change --corner tt``, schematic). The idle units are now steered to
   the DAC's dump, which sits near X4's level, so they stay in saturation.
   The same bench now settles in 83 ns.
+
+Gate headroom and OTA gain in the 400 mA range
+  Rows gate_headroom_low_400, gate_headroom_high_400 and ota_gain_400 miss
+  for the reason that the 100 mA range's rows do, and by more. X4 sits
+  100 mV below SP at full scale where X1 sat 25 mV below it, so the full-scale
+  pass gate at slow_cold falls from 0.355 V to 0.28 V, under the OTA's 70 dB
+  floor of 0.35 V. At fast_hot the 5% gate sits at 1.33 to 1.38 V against a
+  70 dB ceiling of 1.21 V. Attempts, each run with the headroom bench at
+  slow_cold and fast_hot and the loop bench at fast_hot, 5% of full scale,
+  all in the 400 mA range on the schematic:
+
+  1. I0 at its full 10 uA in both ranges (the first cut). Low margin
+     -0.078 V, high margin -0.115 V, OTA gain 60.0 dB.
+  2. I0 halved in the 400 mA range (this design, chosen for the noise and
+     drift of R19 and R20). Low margin -0.072 V, high margin -0.144 V, OTA
+     gain 54.1 dB.
+  3. The pass device half as wide again (W 450 um). Low margin -0.050 V,
+     high margin -0.167 V, OTA gain 48.8 dB.
+
+  Sizing the pass device or I0 moves both ends of the gate's range together,
+  while the two misses lie at opposite ends, 0.17 V short at slow_cold and
+  0.24 V short at fast_hot. Only a wider OTA span would meet both, and the
+  100 mA range's analysis shows that span capped near 1.43 V at fast_hot on
+  1.71 V. The three rows stay pending with these figures.
