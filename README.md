@@ -3,43 +3,64 @@
 Khasm is a trimmed high-side current-sense front end for the power-amplifier
 supply of a SKY130 transceiver. It senses 0 to 100 mA on a 0.25 ohm shunt and
 hands the transmit power-control ADC a ground-referenced voltage of 24 times
-the shunt drop, 0.6 V at full scale. It is built on the sky130A kit and
-signed off with `signoff`.
+the shunt drop, 0.6 V at full scale. With the RANGE pin high it senses 0 to
+400 mA on the same shunt at 6 times the drop, again 0.6 V at full scale. It
+is built on the sky130A kit and signed off with `signoff`.
 
-One NMOS-input folded-cascode OTA holds node X at the shunt's load side, so
-the shunt drop appears across Rg (500 ohm). That current, with the offset
+In the 100 mA range one NMOS-input folded-cascode OTA holds node X1 at the
+shunt's load side, so the shunt drop appears across Rg (500 ohm). That current, with the offset
 trim's current and a standing current I0 of 10 uA, flows through a
-pfet_01v8_lvt pass device (W/L 400). I0 is sourced into X by ten units of the
+pfet_01v8_lvt pass device (W/L 400). I0 is sourced into X4 by ten units of the
 offset DAC and sunk again at the pass device's drain D by ten matching NMOS
 units, so the pass device never starves at low load, while only the signal
 current reaches Rout. An output cascode (pfet_01v8_lvt, bulk at its source)
 carries it from D to Rout, 24 Rg at the nominal gain code. Its gate bias VC
-comes from khasm_vcref, a replica referred to SP that tracks the pass
-device's threshold and draws nothing from X.
+comes from khasm_vcref, a replica referred to SN that tracks the pass
+device's threshold and draws nothing from X1 or X4.
 
-The offset trim injects current at X from a 5-bit sign-magnitude DAC (0.5 mV
+Rg is drawn as four units in series, RG1 from SP to X1 and RG2 to RG4 from X1
+to X4, where the pass device's source sits. In the 100 mA range the switch
+SW_S in khasm_range shorts X1 to X4 and the OTA's inverting input is taken
+from X1 through a mux of about 500 ohm. In the 400 mA range SW_S opens, the
+mux takes X4, so Rg is 2 kohm, and a 22 by 22 um MIM capacitor from G to SN
+is switched in to hold the loop's phase margin. Its idle plate is held at G's
+level by a replica of the pass gate, so the switch does not kick G. The DAC's
+trim current still enters at X1, so a code is the same input-referred
+millivolts in both ranges, and I0 enters at X4. I0 is halved in the 400 mA
+range, where its noise and drift read four times larger.
+
+RANGE must rise before the PA current exceeds 100 mA and fall only after it
+has dropped below 100 mA. The other order overloads the 100 mA range for as
+long as the two overlap, which the overload rows describe.
+
+The offset trim injects current at X1 from a 5-bit sign-magnitude DAC (0.5 mV
 per step, input-referred), so the offset is corrected at the input. The gain
 trim picks a tap of Rout through a 32:1 switch tree, so a gain step never
 undoes the offset code. A two-stage Miller buffer drives the tap onto the
-2 pF ADC sampling capacitor. Both codes come from khasm_trim, a 10-bit
-register written through CLK, WE and WDATA, which is taken through the stock
+2 pF ADC sampling capacitor. Both codes come from khasm_trim, a register of
+two code pairs written through CLK, WE and WDATA, where WDATA[10] picks the
+pair that a write loads (0 for the 100 mA range). RANGE picks the pair that
+drives the channel and, with no clock, the range switches. Both pairs reset
+to OFS 0 and GAIN 16. The register is taken through the stock
 OpenROAD flow on sky130_fd_sc_hd and simulated in the channel as the kit's
 transistor-level cells.
 
 ```
- VRAIL --+-- Rsh 0.25 --+-- PA load 0..100 mA        (bench models)
+ VRAIL --+-- Rsh 0.25 --+-- PA load, 0..100 or 0..400 mA      (bench models)
          |SP            |SN
-         Rg 500         |
-         |              |
-   DAC ->X---(-) OTA (+)+
-   I0  ->|        |G
-         +--- S pass D --- cascode ---OUTR--- Rout taps T0..T31 --- tap tree --TAP-- buffer --OUT-- 2 pF
-                     |        |VC
-                  I0 sink   khasm_vcref (from SP)
+        RG1 500         +----------------+
+         |                               |
+   DAC ->X1 --- mux ---(-) OTA (+)-------+
+         |       |X4         |G
+        RG2..RG4, SW_S       |
+         |                   |
+   I0  ->X4 ------------ S pass D --- cascode ---OUTR--- Rout taps T0..T31 --- tap tree --TAP-- buffer --OUT-- 2 pF
+                                |        |VC
+                             I0 sink   khasm_vcref (from SN)
 ```
 
-The OTA, the pass cell and the resistor array form the drawn core. Each is
-drawn by a Magic Tcl script in `layout/`, checked for DRC and LVS, and
+The OTA, the pass cell, the resistor array and the range cell form the drawn
+core. Each is drawn by a Magic Tcl script in `layout/`, checked for DRC and LVS, and
 simulated from its extraction (capacitance only) in every row below.
 
 ![drawn core](doc/core_layout.png)
@@ -47,7 +68,8 @@ simulated from its extraction (capacitance only) in every row below.
 ## Results
 
 Every figure below comes from `signoff run signoff/khasm.toml` on this
-revision, in which the drawn core (khasm_ota, khasm_pass, khasm_rarray) is
+revision, in which the drawn core (khasm_ota, khasm_pass, khasm_rarray,
+khasm_range) is
 simulated from its extracted layout and the other blocks from their
 schematics. It covers the five corners of the specification and, for the
 trim rows, 30 mismatch samples at each corner. The minimum and maximum are
@@ -211,7 +233,7 @@ them, and the datasheet's curves and table from the last sign-off run
 | `rtl/` | the trim register khasm_trim in SystemVerilog |
 | `tb/` | the register's Icarus testbenches and its gate-level ngspice deck |
 | `flow/` | the stock flow's configuration, constraints and scripts for khasm_trim |
-| `layout/` | Magic Tcl scripts of the drawn core: khasm_ota, khasm_pass, khasm_rarray |
+| `layout/` | Magic Tcl scripts of the drawn core: khasm_ota, khasm_pass, khasm_rarray, khasm_range |
 | `benches/` | ngspice decks, one per bench, and the shared bench fixture |
 | `khasm/` | trim procedure, channel model, command benches, bench figures, gate netlist writer |
 | `scripts/` | model records, trim yield, linearity, datasheet and layout plots, crossings runner |
