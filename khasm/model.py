@@ -257,6 +257,9 @@ def with_mismatch(blocks, mismatch):
 class Channel:
     """The trim's instrument: read(load_pct, ofs_code, gain_code) gives OUT in volts."""
 
+    # the model's blocks are measured in the 100 mA range only
+    span = trim.RANGE_100MA
+
     def __init__(self, blocks):
         self.blocks = blocks
 
