@@ -142,7 +142,7 @@ Electrical characteristics
 --------------------------
 
 Every figure below comes from one ``signoff run signoff/khasm.toml``. The
-drawn core (khasm_ota, khasm_pass and khasm_rarray) is simulated from its
+drawn core (khasm_ota, khasm_pass, khasm_rarray and khasm_range) is simulated from its
 extracted layout, capacitance only, and the other blocks from their
 schematics with estimated wire loads, at the five corners of the
 specification. Trim figures cover 30 mismatch samples at each corner, trimmed
@@ -272,7 +272,7 @@ Curves
 
 .. figure:: core_layout.png
 
-   The drawn core: khasm_ota, khasm_pass and khasm_rarray, from left to right
+   The drawn core: khasm_ota, khasm_pass, khasm_rarray and khasm_range, from left to right
    (``make layout_plot``).
 
 Integration
