@@ -5,6 +5,7 @@ Khasm is a high-side current-sense front end for the supply of a transmit
 power amplifier, delivered as a hard macro on the sky130A PDK. It senses 0 to
 100 mA on an external 0.25 ohm shunt and hands the power-control ADC a
 ground-referenced voltage of 24 times the shunt drop, 0.6 V at full scale.
+With RANGE high it senses 0 to 400 mA on the same shunt at 6 times the drop.
 The specified range runs from 5% to 100% of full scale. Offset and gain are
 trimmed in production through a small register, and the trim procedure is
 delivered with the macro.
@@ -29,7 +30,7 @@ offset. A two-stage Miller buffer drives the ADC's 2 pF sampling capacitor.
             +--- S pass D --- cascode ---OUTR--- Rout taps T0..T31 --- tap tree --TAP-- buffer --- OUT
                         |        |VC                                      ^
                      I0 sink   replica from SP                          GAIN
-   CLK RST_N WE WDATA[9:0] --> trim register --> OFS[4:0], GAIN[4:0]
+   CLK RST_N WE WDATA[10:0] RANGE --> trim register --> OFS[4:0], GAIN[4:0], range switches
 
 Pins
 ----
@@ -64,9 +65,13 @@ Pins
    * - WE
      - logic input
      - write enable, sampled on the rising edge of CLK
-   * - WDATA[9:0]
+   * - WDATA[10:0]
      - logic input
-     - code pair loaded when WE is high
+     - code pair loaded when WE is high, into the pair that WDATA[10] picks
+   * - RANGE
+     - logic input
+     - low for the 100 mA range, high for the 400 mA range. It picks the
+       code pair that drives the channel and switches the range with no clock.
 
 Logic inputs are CMOS levels of the VDD domain.
 
@@ -91,12 +96,18 @@ Trim register
      - WDATA[9:5]
      - 16
      - gain code. Code 16 gives 24.00 V/V and each step adds 1/384 of that,
-       from 23.00 V/V at code 0 to 24.94 V/V at code 31.
+       from 23.00 V/V at code 0 to 24.94 V/V at code 31 in the 100 mA
+       range, and a quarter of those gains in the 400 mA range.
+   * - pair
+     - WDATA[10]
+     -
+     - the pair that a write loads, 0 for the 100 mA range and 1 for the
+       400 mA range.
 
-Both fields load together on a rising edge of CLK with WE high, and keep their
-value while WE is low. RST_N low returns both to their reset values at once.
-RST_N may be released at any time while WE is low. Bits of WDATA above 9 are
-reserved for the 400 mA range.
+Both fields of the picked pair load together on a rising edge of CLK with WE
+high, and keep their value while WE is low. RST_N low returns both pairs to
+their reset values at once. RST_N may be released at any time while WE is
+low.
 
 .. list-table::
    :header-rows: 1
@@ -295,12 +306,15 @@ resistor of a few hundred ohms at the ADC's input.
 The macro needs no external reference. The bias starts by itself on supply
 ramps from 1 us to 1 ms (``startup`` bench).
 
-Later work
-----------
+The 400 mA range
+----------------
 
-A 400 mA range for a higher-power amplifier needs a full scale of 100 mV on
-the same shunt. It will switch Rg to four units in series and move the OTA's
-inverting input and the pass device's source to the new end of Rg. Both
-switches sit inside the loop, so their resistance adds no error, and the pass
-current and OUT keep their present range. The register reserves bits above
-WDATA[9] for the range select.
+RANGE high opens the switch that shorts three of Rg's four units and moves
+the loop's inverting input to the far end of Rg, so Rg is 2 kohm and the gain
+is 6.00 V/V at GAIN 16. Both switches sit inside the loop, so their
+resistance adds no error. The offset DAC's step stays 0.5 mV at the input,
+and each range is trimmed at its own 10% and 80% points into its own pair.
+
+RANGE must rise before the PA current exceeds 100 mA and fall only after it
+has dropped below 100 mA, because the other order overloads the 100 mA range
+while the two overlap.
