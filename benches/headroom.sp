@@ -16,21 +16,26 @@ xvcref sn vc nb 0 khasm_vcref
 xdac x1 x4 ofs4 ofs3 ofs2 ofs1 ofs0 vdd 0 nb ib_dacn range khasm_dac
 xbuf t16 out out vdd 0 ib_buf khasm_buf
 
-* a second ota with its output held by a source: gain is transconductance over output conductance
+* two more otas with their outputs held by one source, one balanced and one with 0.1 mV
+* across its inputs: gain is transconductance over output conductance. One sweep of both
+* halves the time of two sweeps of one, each point of which needs gmin stepping.
 xbias_open vdd 0 ib_open ib_buf_open nb_open ib_dacn_open khasm_bias
 xota_open vdd 0 inp_open sn out_open ib_open khasm_ota
 vdiff inp_open sn 0
-vhold out_open 0 0.8
+xbias_step vdd 0 ib_step ib_buf_step nb_step ib_dacn_step khasm_bias
+xota_step vdd 0 inp_step sn out_step ib_step khasm_ota
+vdiff_step inp_step sn 0.1m
+vhold hold 0 0.8
+vout_open out_open hold 0
+vout_step out_step hold 0
 
 .control
 set num_threads=1
 dc vpct 5 100 95
 wrdata headroom_loop.txt v(g) v(sp,x1) v(outr) v(x4) v(xcore.xpass.d)
 dc vhold 0.05 1.75 20m
-wrdata headroom_ota.txt i(vhold)
-alter vdiff dc = 0.1m
-dc vhold 0.05 1.75 20m
-wrdata headroom_ota_step.txt i(vhold)
+wrdata headroom_ota.txt i(vout_open)
+wrdata headroom_ota_step.txt i(vout_step)
 
 * i0 sink at 5% full scale with a residual offset of -1.0 mV
 alterparam ofs_code=2
