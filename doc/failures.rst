@@ -342,12 +342,27 @@ The 400 mA range
 
 Phase margin lost to the INN mux
   The mux puts about 500 ohm and the switches' capacitance in series with the
-  OTA's inverting input. At fast_cold in the 100 mA range, pm_sense_loop at
-  full scale fell from 58.39 to 56.80 degrees and pm_sense_loop_dac at code 31
-  from 57.24 to 55.36 degrees, a loss of 1.6 to 1.9 degrees (``signoff sim
-  signoff/khasm.toml loop --corner fast_cold``, schematic, before and after
-  the mux). The extracted core before the mux gave 57.91 and 57.00 degrees.
-  The loss stays under 2 degrees, so the mux and compensation were kept.
+  OTA's inverting input, and SW_S about 200 ohm between X1 and X4. In the
+  100 mA range at fast_cold, full scale, the schematic lost 1.6 degrees at
+  OFS 0 (58.39 to 56.80) and 1.9 degrees at OFS 31 (57.24 to 55.36;
+  ``signoff sim signoff/khasm.toml loop --corner fast_cold --schematic``,
+  before and after the mux). With the core extracted the loss is larger.
+  pm_sense_loop went from 57.91 to 55.91 degrees at fast_cold (2.0 degrees)
+  and from 63.80 to 61.64 degrees at tt (2.2 degrees), and
+  pm_sense_loop_dac at OFS 31 from 57.00 to 54.62 degrees at fast_cold
+  (2.4 degrees; ``signoff run signoff/khasm.toml``, extracted core, before
+  and after the range was added).
+
+  The mux and the compensation were revisited on the schematic at
+  fast_cold, full scale. The mux at twice its width gave 56.59 and 55.16
+  degrees at OFS 0 and 31, at half its width 56.53 and 55.09, and SW_S at
+  twice its width 55.96 and 54.43, so each of them sits near its best size
+  today. 100 fF more on G gave 60.74 and 58.75 degrees but cut the 5%
+  bandwidth with a residual offset of -1.0 mV by 11%, and that row
+  (bandwidth_low_residual_1mv) is the channel's tightest at 4.69 MHz
+  against 4 MHz (slow_hot, extracted). The margin at 54.6 degrees or more
+  was kept in favour of that bandwidth, and the loss of up to 2.4 degrees
+  stands.
 
 Sense loop at 32 degrees in the 400 mA range
   With Rg four times larger, the loop's feedback factor at X4 rose about
