@@ -127,8 +127,8 @@ low.
 
 The register is the stock flow's routed netlist on sky130_fd_sc_hd. It meets
 these budgets at the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V)
-corners of the cells with a 5% derate, with setup slack of 7.53 ns and
-hold slack of 0.143 ns at worst (``flow`` bench).
+corners of the cells with a 5% derate, with setup slack of 0.588 ns and
+hold slack of 0.205 ns at worst (``flow`` bench).
 
 Operating conditions
 --------------------

@@ -13,73 +13,73 @@
      - from
    * - -3 dB bandwidth
      - 5% FS
-     - 7.159 (fast_hot)
-     - 9.426
-     - 12.12 (fast_cold)
+     - 6.997 (fast_hot)
+     - 9.19
+     - 11.8 (fast_cold)
      - MHz
      - 4 min
      - extracted core
    * - -3 dB bandwidth
      - 100% FS
-     - 14.07 (slow_hot)
-     - 17.87
-     - 24.46 (fast_cold)
+     - 14.25 (slow_hot)
+     - 18.08
+     - 24.78 (fast_cold)
      - MHz
      - 4 min
      - extracted core
    * - settling to 1%, 10% to 90% FS step
      - 
-     - 54.81 (fast_cold)
+     - 54.8 (fast_cold)
      - 64
-     - 77 (fast_hot)
+     - 76 (fast_hot)
      - ns
      - 250 max
      - extracted core
    * - input offset after trim
      - 
-     - -0.3485 (fast_cold)
-     - 0.0611
-     - 0.2778 (fast_hot)
+     - -0.4279 (fast_cold)
+     - -0.06551
+     - 0.2748 (fast_hot)
      - mV
      - +/-1.5
      - extracted core
    * - gain error after trim
      - 
-     - -0.2548 (fast_hot)
-     - -0.004188
-     - 0.1936 (fast_cold)
+     - -0.2724 (fast_hot)
+     - -0.00932
+     - 0.1795 (fast_cold)
      - %
      - +/-1
      - extracted core
    * - input offset before trim
      - 
-     - -4.295 (slow_cold)
-     - 1.002
-     - 3.704 (slow_hot)
+     - -4.226 (slow_cold)
+     - 1.091
+     - 3.663 (slow_hot)
      - mV
      - reported
      - extracted core
    * - gain error before trim
      - 
-     - -1.315 (fast_hot)
-     - -0.1726
-     - 0.7172 (fast_cold)
+     - -0.9234 (fast_hot)
+     - -0.2087
+     - 0.4588 (fast_cold)
      - %
      - reported
      - extracted core
    * - sense-loop phase margin
      - 5% FS
-     - 79.4 (fast_cold)
-     - 80.96
-     - 84.14 (fast_hot)
+     - 78.9 (fast_cold)
+     - 80.37
+     - 83.57 (fast_hot)
      - deg
      - 50 min
      - extracted core
    * - sense-loop phase margin
      - 100% FS
-     - 57.91 (fast_cold)
-     - 63.8
-     - 66.52 (fast_hot)
+     - 55.91 (fast_cold)
+     - 61.64
+     - 64.43 (fast_hot)
      - deg
      - 50 min
      - extracted core
@@ -110,7 +110,7 @@
    * - input noise, 1 kHz to 5 MHz
      - 5% FS
      - 
-     - 53.25
+     - 53.43
      - 
      - uV rms
      - 60 max (stretch)
@@ -118,7 +118,7 @@
    * - input noise, 1 kHz to 5 MHz
      - 100% FS
      - 
-     - 53.33
+     - 53.51
      - 
      - uV rms
      - 60 max (stretch)
@@ -126,7 +126,7 @@
    * - rail ripple rejection at 1 MHz
      - 5% FS
      - 
-     - 70.65
+     - 58.51
      - 
      - dB
      - 40 min (stretch)
@@ -134,40 +134,40 @@
    * - rail ripple rejection at 1 MHz
      - 100% FS
      - 
-     - 71.77
+     - 58.85
      - 
      - dB
      - 40 min (stretch)
      - extracted core
    * - output error from power-up, codes written
      - 5% FS
-     - -0.5489 (fast_cold)
-     - 0.01571
-     - 0.3072 (slow_hot)
+     - -0.5469 (fast_cold)
+     - 0.01946
+     - 0.2977 (slow_hot)
      - % FS
      - +/-3
      - extracted core
    * - output error from power-up, codes written
      - 50% FS
-     - -0.6381 (fast_cold)
-     - -0.09741
-     - 0.2057 (slow_hot)
+     - -0.6319 (fast_cold)
+     - -0.09118
+     - 0.2045 (slow_hot)
      - % FS
      - +/-3
      - extracted core
    * - output error from power-up, codes written
      - 100% FS
-     - -0.736 (fast_hot)
-     - -0.1882
-     - 0.1411 (slow_hot)
+     - -0.7345 (fast_hot)
+     - -0.1784
+     - 0.1476 (slow_hot)
      - % FS
      - +/-3
      - extracted core
    * - bias start-up, current over final
      - ramp 1 us
-     - 1 (fast_cold)
+     - 1 (slow_hot)
      - 1
-     - 1 (tt)
+     - 1 (fast_hot)
      - 
      - 0.95 to 1.05
      - schematic
@@ -182,7 +182,7 @@
    * - model against transistors, trimmed transfer
      - 
      - 
-     - 0.01352
+     - 0.01584
      - 
      - % FS
      - 0.3 max
@@ -190,7 +190,7 @@
    * - register setup slack, slow and fast
      - 
      - 
-     - 7.535
+     - 0.5882
      - 
      - ns
      - 0 min
@@ -198,7 +198,7 @@
    * - register hold slack, slow and fast
      - 
      - 
-     - 0.1431
+     - 0.205
      - 
      - ns
      - 0 min

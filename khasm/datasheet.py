@@ -84,7 +84,7 @@ RANGE_LINES = [
     ("pm_sense_loop_400", "sense-loop phase margin", EXTRACTED),
     ("pm_sense_loop_dac_400", "sense-loop phase margin, 100% FS, OFS 15, 0, 31", EXTRACTED),
     ("pm_sense_loop_dac_low_400", "sense-loop phase margin, 5% FS, OFS 0, 31", EXTRACTED),
-    ("pm_buffer_400", "buffer phase margin", EXTRACTED),
+    ("pm_buffer_400", "buffer phase margin", SCHEMATIC),
     ("loop_gain_low_400", "sense-loop gain at 5% FS", EXTRACTED),
     ("bandwidth_low_residual_400", "bandwidth, 5% FS, residual offset -0.5 mV", EXTRACTED),
     ("supply_current_400", "supply current at full scale", EXTRACTED),

@@ -80,30 +80,30 @@ taken over corners and samples, and the typical value is the median at tt.
 
 | parameter | condition | min | typ | max | unit | limit | from |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| -3 dB bandwidth | 5% FS | 7.159 (fast_hot) | 9.426 | 12.12 (fast_cold) | MHz | 4 min | extracted core |
-| -3 dB bandwidth | 100% FS | 14.07 (slow_hot) | 17.87 | 24.46 (fast_cold) | MHz | 4 min | extracted core |
-| settling to 1%, 10% to 90% FS step |  | 54.81 (fast_cold) | 64 | 77 (fast_hot) | ns | 250 max | extracted core |
-| input offset after trim |  | -0.3485 (fast_cold) | 0.0611 | 0.2778 (fast_hot) | mV | +/-1.5 | extracted core |
-| gain error after trim |  | -0.2548 (fast_hot) | -0.004188 | 0.1936 (fast_cold) | % | +/-1 | extracted core |
-| input offset before trim |  | -4.295 (slow_cold) | 1.002 | 3.704 (slow_hot) | mV | reported | extracted core |
-| gain error before trim |  | -1.315 (fast_hot) | -0.1726 | 0.7172 (fast_cold) | % | reported | extracted core |
-| sense-loop phase margin | 5% FS | 79.4 (fast_cold) | 80.96 | 84.14 (fast_hot) | deg | 50 min | extracted core |
-| sense-loop phase margin | 100% FS | 57.91 (fast_cold) | 63.8 | 66.52 (fast_hot) | deg | 50 min | extracted core |
+| -3 dB bandwidth | 5% FS | 6.997 (fast_hot) | 9.19 | 11.8 (fast_cold) | MHz | 4 min | extracted core |
+| -3 dB bandwidth | 100% FS | 14.25 (slow_hot) | 18.08 | 24.78 (fast_cold) | MHz | 4 min | extracted core |
+| settling to 1%, 10% to 90% FS step |  | 54.8 (fast_cold) | 64 | 76 (fast_hot) | ns | 250 max | extracted core |
+| input offset after trim |  | -0.4279 (fast_cold) | -0.06551 | 0.2748 (fast_hot) | mV | +/-1.5 | extracted core |
+| gain error after trim |  | -0.2724 (fast_hot) | -0.00932 | 0.1795 (fast_cold) | % | +/-1 | extracted core |
+| input offset before trim |  | -4.226 (slow_cold) | 1.091 | 3.663 (slow_hot) | mV | reported | extracted core |
+| gain error before trim |  | -0.9234 (fast_hot) | -0.2087 | 0.4588 (fast_cold) | % | reported | extracted core |
+| sense-loop phase margin | 5% FS | 78.9 (fast_cold) | 80.37 | 83.57 (fast_hot) | deg | 50 min | extracted core |
+| sense-loop phase margin | 100% FS | 55.91 (fast_cold) | 61.64 | 64.43 (fast_hot) | deg | 50 min | extracted core |
 | buffer phase margin | 5% FS | 61.31 (slow_cold) | 63.28 | 66.52 (slow_hot) | deg | 50 min | schematic |
 | buffer phase margin | 100% FS | 66.26 (fast_cold) | 68.81 | 72.27 (slow_hot) | deg | 50 min | schematic |
 | supply current at full scale |  |  | 0.4984 |  | mA | 1.7 max | extracted core |
-| input noise, 1 kHz to 5 MHz | 5% FS |  | 53.25 |  | uV rms | 60 max (stretch) | extracted core |
-| input noise, 1 kHz to 5 MHz | 100% FS |  | 53.33 |  | uV rms | 60 max (stretch) | extracted core |
-| rail ripple rejection at 1 MHz | 5% FS |  | 70.65 |  | dB | 40 min (stretch) | extracted core |
-| rail ripple rejection at 1 MHz | 100% FS |  | 71.77 |  | dB | 40 min (stretch) | extracted core |
-| output error from power-up, codes written | 5% FS | -0.5489 (fast_cold) | 0.01571 | 0.3072 (slow_hot) | % FS | +/-3 | extracted core |
-| output error from power-up, codes written | 50% FS | -0.6381 (fast_cold) | -0.09741 | 0.2057 (slow_hot) | % FS | +/-3 | extracted core |
-| output error from power-up, codes written | 100% FS | -0.736 (fast_hot) | -0.1882 | 0.1411 (slow_hot) | % FS | +/-3 | extracted core |
-| bias start-up, current over final | ramp 1 us | 1 (fast_cold) | 1 | 1 (tt) |  | 0.95 to 1.05 | schematic |
+| input noise, 1 kHz to 5 MHz | 5% FS |  | 53.43 |  | uV rms | 60 max (stretch) | extracted core |
+| input noise, 1 kHz to 5 MHz | 100% FS |  | 53.51 |  | uV rms | 60 max (stretch) | extracted core |
+| rail ripple rejection at 1 MHz | 5% FS |  | 58.51 |  | dB | 40 min (stretch) | extracted core |
+| rail ripple rejection at 1 MHz | 100% FS |  | 58.85 |  | dB | 40 min (stretch) | extracted core |
+| output error from power-up, codes written | 5% FS | -0.5469 (fast_cold) | 0.01946 | 0.2977 (slow_hot) | % FS | +/-3 | extracted core |
+| output error from power-up, codes written | 50% FS | -0.6319 (fast_cold) | -0.09118 | 0.2045 (slow_hot) | % FS | +/-3 | extracted core |
+| output error from power-up, codes written | 100% FS | -0.7345 (fast_hot) | -0.1784 | 0.1476 (slow_hot) | % FS | +/-3 | extracted core |
+| bias start-up, current over final | ramp 1 us | 1 (slow_hot) | 1 | 1 (fast_hot) |  | 0.95 to 1.05 | schematic |
 | bias start-up, current over final | ramp 1000 us | 1 (fast_cold) | 1 | 1 (tt) |  | 0.95 to 1.05 | schematic |
-| model against transistors, trimmed transfer |  |  | 0.01352 |  | % FS | 0.3 max | model and extracted core |
-| register setup slack, slow and fast |  |  | 7.535 |  | ns | 0 min | routed gates |
-| register hold slack, slow and fast |  |  | 0.1431 |  | ns | 0 min | routed gates |
+| model against transistors, trimmed transfer |  |  | 0.01584 |  | % FS | 0.3 max | model and extracted core |
+| register setup slack, slow and fast |  |  | 0.5882 |  | ns | 0 min | routed gates |
+| register hold slack, slow and fast |  |  | 0.205 |  | ns | 0 min | routed gates |
 
 <!-- end of the electrical table -->
 
@@ -113,46 +113,46 @@ Rows of the design's own and the logic, from the same run:
 
 | parameter | condition | min | typ | max | unit | limit | from |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| bandwidth, 5% FS, residual offset -0.5 mV | 5% FS, OFS 1 | 6.445 (fast_hot) | 8.423 | 10.49 (fast_cold) | MHz | 4 min | extracted core |
-| bandwidth, 5% FS, residual offset -1.0 mV | 5% FS, OFS 2 | 4.884 (slow_cold) | 5.759 | 6.235 (fast_cold) | MHz | 4 min | extracted core |
-| sense-loop gain at 5% FS | 5% FS | 37.48 (fast_hot) | 55.14 | 57.08 (fast_cold) | dB | 30 min | extracted core |
-| sense-loop phase margin, 100% FS, OFS 15, 0, 31 | 100% FS, OFS 15 | 60.59 (fast_cold) | 65.79 | 68.52 (fast_hot) | deg | 50 min | extracted core |
-| sense-loop phase margin, 100% FS, OFS 15, 0, 31 | 100% FS, OFS 0 | 57.91 (fast_cold) | 63.8 | 66.52 (fast_hot) | deg | 50 min | extracted core |
-| sense-loop phase margin, 100% FS, OFS 15, 0, 31 | 100% FS, OFS 31 | 57 (fast_cold) | 66.13 | 82.63 (slow_cold) | deg | 50 min | extracted core |
-| sense-loop phase margin, 5% FS, OFS 0, 31 | 5% FS, OFS 0 | 79.4 (fast_cold) | 80.96 | 84.14 (fast_hot) | deg | 50 min | extracted core |
-| sense-loop phase margin, 5% FS, OFS 0, 31 | 5% FS, OFS 31 | 68.63 (fast_cold) | 72.27 | 75.67 (fast_hot) | deg | 50 min | extracted core |
+| bandwidth, 5% FS, residual offset -0.5 mV | 5% FS, OFS 1 | 6.265 (fast_hot) | 8.157 | 10.16 (fast_cold) | MHz | 4 min | extracted core |
+| bandwidth, 5% FS, residual offset -1.0 mV | 5% FS, OFS 2 | 4.686 (slow_hot) | 5.517 | 8.307 (slow_cold) | MHz | 4 min | extracted core |
+| sense-loop gain at 5% FS | 5% FS | 37.36 (fast_hot) | 54.97 | 56.94 (fast_cold) | dB | 30 min | extracted core |
+| sense-loop phase margin, 100% FS, OFS 15, 0, 31 | 100% FS, OFS 15 | 58.98 (fast_cold) | 64 | 66.8 (fast_hot) | deg | 50 min | extracted core |
+| sense-loop phase margin, 100% FS, OFS 15, 0, 31 | 100% FS, OFS 0 | 55.91 (fast_cold) | 61.64 | 64.43 (fast_hot) | deg | 50 min | extracted core |
+| sense-loop phase margin, 100% FS, OFS 15, 0, 31 | 100% FS, OFS 31 | 54.62 (fast_cold) | 64.36 | 82.33 (slow_cold) | deg | 50 min | extracted core |
+| sense-loop phase margin, 5% FS, OFS 0, 31 | 5% FS, OFS 0 | 78.9 (fast_cold) | 80.37 | 83.57 (fast_hot) | deg | 50 min | extracted core |
+| sense-loop phase margin, 5% FS, OFS 0, 31 | 5% FS, OFS 31 | 67.4 (fast_cold) | 70.87 | 74.43 (fast_hot) | deg | 50 min | extracted core |
 | bias-loop phase margin |  | 84.58 (fast_cold) | 85.17 | 85.64 (slow_hot) | deg | 50 min | schematic |
-| pass gate above the OTA's 70 dB span, full scale | GAIN 31 | 0.004592 (slow_cold) | 0.3532 | 0.6775 (fast_hot) | V | 0.1 min | extracted core |
-| OTA's 70 dB span above the pass gate, 5% FS | GAIN 31 | -0.1187 (fast_hot) | 0.4362 | 0.8592 (slow_cold) | V | 0.1 min | extracted core |
-| OTA gain at the corner's gate voltage | 5% FS | 59.64 (fast_hot) | 76.53 | 77.99 (fast_cold) | dB | 70 min | extracted core |
-| OTA gain at the corner's gate voltage | 100% FS | 70.5 (slow_cold) | 76.25 | 77.97 (fast_cold) | dB | 70 min | extracted core |
-| drop across the pass device, full scale | GAIN 31 | 0.1493 (slow_cold) | 0.2109 | 0.2281 (slow_hot) | V | 0.1 min | extracted core |
-| drop across the output cascode, full scale | GAIN 31 | 0.3034 (slow_cold) | 0.4402 | 0.6385 (fast_hot) | V | 0.1 min | extracted core |
-| D for the I0 sink, 5% FS, -1.0 mV | GAIN 31 | 0.6347 (slow_cold) | 0.7643 | 0.9708 (fast_cold) | V | 0.3 min | extracted core |
+| pass gate above the OTA's 70 dB span, full scale | GAIN 31 | -0.005456 (slow_cold) | 0.3483 | 0.6745 (fast_hot) | V | 0.1 min | extracted core |
+| OTA's 70 dB span above the pass gate, 5% FS | GAIN 31 | -0.1185 (fast_hot) | 0.4365 | 0.8597 (slow_cold) | V | 0.1 min | extracted core |
+| OTA gain at the corner's gate voltage | 5% FS | 59.67 (fast_hot) | 76.53 | 77.99 (fast_cold) | dB | 70 min | extracted core |
+| OTA gain at the corner's gate voltage | 100% FS | 69.68 (slow_cold) | 76.24 | 77.96 (fast_cold) | dB | 70 min | extracted core |
+| drop across the pass device, full scale | GAIN 31 | 0.1497 (slow_cold) | 0.2284 | 0.2468 (slow_hot) | V | 0.1 min | extracted core |
+| drop across the output cascode, full scale | GAIN 31 | 0.2928 (slow_cold) | 0.4167 | 0.6148 (fast_hot) | V | 0.1 min | extracted core |
+| D for the I0 sink, 5% FS, -1.0 mV | GAIN 31 | 0.6768 (slow_cold) | 0.7635 | 0.97 (fast_cold) | V | 0.3 min | extracted core |
 | buffer crossover | 5% FS | 34.97 (fast_hot) | 44.92 | 59.47 (fast_cold) | MHz | 15 min | schematic |
 | buffer crossover | 100% FS | 36.41 (fast_hot) | 45.22 | 57.12 (fast_cold) | MHz | 15 min | schematic |
 | buffer phase margin at 6 mV | 1% FS | 54.5 (fast_cold) | 56.58 | 59.5 (slow_hot) | deg | 50 min | schematic |
 | buffer crossover at 6 mV | 1% FS | 15.82 (slow_hot) | 20.96 | 32.69 (fast_cold) | MHz | 15 min | schematic |
 | buffer closed-loop bandwidth | 1% FS | 24.53 (slow_hot) | 32.68 | 49.91 (fast_cold) | MHz | 10 min | schematic |
 | buffer closed-loop bandwidth | 5% FS | 51.37 (fast_hot) | 63.86 | 76.23 (slow_cold) | MHz | 10 min | schematic |
-| overshoot on the 10% to 90% FS step |  | 4.409 (slow_hot) | 4.784 | 6.353 (fast_hot) | % FS | 10 max | extracted core |
-| gain code found by trim |  | 13 (slow_cold) | 17 | 21 (tt) |  | 1 to 30 | extracted core |
+| overshoot on the 10% to 90% FS step |  | 4.437 (slow_hot) | 4.859 | 6.385 (fast_hot) | % FS | 10 max | extracted core |
+| gain code found by trim |  | 14 (slow_cold) | 17 | 20 (fast_hot) |  | 1 to 30 | extracted core |
 | trim with reversed current rejected |  |  | 1 |  |  | 1 min | extracted core |
-| largest DAC step error |  | 0.004719 (tt) | 0.004719 | 0.04798 (fast_hot) | mV | 0.15 max | model of the extracted core |
+| largest DAC step error |  | 0.004719 (tt) | 0.004719 | 0.04954 (fast_hot) | mV | 0.15 max | model of the extracted core |
 | register testbench failures |  |  | 0 |  |  | 0 max | RTL, Icarus |
 | register routing violations |  |  | 0 |  |  | 0 max | routed gates |
-| OUT's peak during the supply ramp | 5% FS | 0.3513 (fast_hot) | 0.9809 | 1.22 (slow_cold) | V | reported | extracted core |
-| OUT's peak during the supply ramp | 50% FS | 0.3513 (fast_hot) | 0.9809 | 1.22 (slow_cold) | V | reported | extracted core |
-| OUT's peak during the supply ramp | 100% FS | 0.3513 (fast_hot) | 0.9809 | 1.22 (slow_cold) | V | reported | extracted core |
-| OUT valid after VDD reaches 1.71 V | 5% FS | 0.9847 (fast_hot) | 1.25 | 1.413 (slow_hot) | us | reported | extracted core |
-| OUT valid after VDD reaches 1.71 V | 50% FS | 0.8673 (fast_hot) | 1.142 | 1.25 (slow_hot) | us | reported | extracted core |
-| OUT valid after VDD reaches 1.71 V | 100% FS | 0.8571 (fast_hot) | 1.143 | 1.249 (slow_hot) | us | reported | extracted core |
-| OUT's peak during an overload | 150 mA | 0.8967 (slow_cold) | 0.9382 | 0.9619 (fast_hot) | V | reported | extracted core |
-| OUT's peak during an overload | 250 mA | 0.9368 (slow_cold) | 1.113 | 1.266 (fast_cold) | V | reported | extracted core |
-| recovery to 1% FS after an overload | 150 mA | 40 (fast_cold) | 51.01 | 64 (slow_hot) | ns | reported | extracted core |
-| recovery to 1% FS after an overload | 250 mA | 82.05 (slow_cold) | 136 | 189.1 (fast_hot) | ns | reported | extracted core |
-| rail current with VDD at 0 V |  | 0.7941 (tt) | 0.7941 | 1.135 (fast_hot) | mA | reported | extracted core |
-| VDD lifted by the rail with VDD open |  | 0.6613 (tt) | 0.6613 | 0.8822 (fast_hot) | V | reported | extracted core |
+| OUT's peak during the supply ramp | 5% FS | 0.351 (fast_hot) | 0.9811 | 1.219 (slow_cold) | V | reported | extracted core |
+| OUT's peak during the supply ramp | 50% FS | 0.351 (fast_hot) | 0.9811 | 1.219 (slow_cold) | V | reported | extracted core |
+| OUT's peak during the supply ramp | 100% FS | 0.351 (fast_hot) | 0.9811 | 1.219 (slow_cold) | V | reported | extracted core |
+| OUT valid after VDD reaches 1.71 V | 5% FS | 0.9829 (fast_hot) | 1.242 | 1.396 (slow_hot) | us | reported | extracted core |
+| OUT valid after VDD reaches 1.71 V | 50% FS | 0.8681 (fast_hot) | 1.148 | 1.252 (slow_hot) | us | reported | extracted core |
+| OUT valid after VDD reaches 1.71 V | 100% FS | 0.8647 (fast_hot) | 1.149 | 1.278 (fast_cold) | us | reported | extracted core |
+| OUT's peak during an overload | 150 mA | 0.8948 (slow_cold) | 0.9349 | 0.9533 (fast_hot) | V | reported | extracted core |
+| OUT's peak during an overload | 250 mA | 0.9269 (slow_cold) | 1.12 | 1.269 (fast_cold) | V | reported | extracted core |
+| recovery to 1% FS after an overload | 150 mA | 39 (fast_cold) | 50 | 62 (slow_hot) | ns | reported | extracted core |
+| recovery to 1% FS after an overload | 250 mA | 80.05 (slow_cold) | 132.1 | 185.1 (fast_hot) | ns | reported | extracted core |
+| rail current with VDD at 0 V |  | 0.7406 (tt) | 0.7406 | 1.11 (fast_hot) | mA | reported | extracted core |
+| VDD lifted by the rail with VDD open |  | 0.6592 (tt) | 0.6592 | 0.9256 (fast_hot) | V | reported | extracted core |
 
 <!-- end of the design rows -->
 
@@ -161,14 +161,54 @@ taken in that range's own full scale:
 
 <!-- 400 mA range, written by python3 -m khasm.datasheet -->
 
+| parameter | condition | min | typ | max | unit | limit | from |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| -3 dB bandwidth | 5% FS | 5.58 (fast_hot) | 7.429 | 9.871 (slow_cold) | MHz | 4 min | extracted core |
+| -3 dB bandwidth | 100% FS | 12.42 (slow_hot) | 15.81 | 21.05 (fast_cold) | MHz | 4 min | extracted core |
+| settling to 1%, 40 to 360 mA step |  | 53.88 (slow_cold) | 68.12 | 85.07 (slow_hot) | ns | 250 max | extracted core |
+| input offset after trim |  | -0.4794 (fast_cold) | 0.01121 | 0.2481 (fast_hot) | mV | +/-1.5 | extracted core |
+| gain error after trim |  | -0.1769 (slow_cold) | 0.01982 | 0.1721 (fast_cold) | % | +/-1 | extracted core |
+| input offset before trim |  | -4.064 (fast_cold) | 1.162 | 3.695 (slow_hot) | mV | reported | extracted core |
+| gain error before trim |  | -0.413 (fast_hot) | -0.1019 | 0.4179 (slow_hot) | % | reported | extracted core |
+| gain code found by trim |  | 15 (fast_cold) | 16 | 18 (tt) |  | 1 to 30 | extracted core |
+| trim with reversed current rejected |  |  | 1 |  |  | 1 min | extracted core |
+| sense-loop phase margin | 5% FS | 83.79 (slow_cold) | 85.24 | 87.71 (fast_hot) | deg | 50 min | extracted core |
+| sense-loop phase margin | 100% FS | 63.37 (fast_cold) | 67.78 | 71.46 (slow_hot) | deg | 50 min | extracted core |
+| sense-loop phase margin, 100% FS, OFS 15, 0, 31 | 100% FS, OFS 15 | 63.77 (fast_cold) | 68 | 71.79 (slow_hot) | deg | 50 min | extracted core |
+| sense-loop phase margin, 100% FS, OFS 15, 0, 31 | 100% FS, OFS 0 | 63.37 (fast_cold) | 67.78 | 71.46 (slow_hot) | deg | 50 min | extracted core |
+| sense-loop phase margin, 100% FS, OFS 15, 0, 31 | 100% FS, OFS 31 | 62.99 (fast_cold) | 67.72 | 72.98 (slow_cold) | deg | 50 min | extracted core |
+| sense-loop phase margin, 5% FS, OFS 0, 31 | 5% FS, OFS 0 | 83.79 (slow_cold) | 85.24 | 87.71 (fast_hot) | deg | 50 min | extracted core |
+| sense-loop phase margin, 5% FS, OFS 0, 31 | 5% FS, OFS 31 | 79.72 (slow_cold) | 82.48 | 84.87 (fast_hot) | deg | 50 min | extracted core |
+| buffer phase margin | 5% FS | 61.31 (slow_cold) | 63.28 | 66.52 (slow_hot) | deg | 50 min | schematic |
+| buffer phase margin | 100% FS | 66.26 (fast_cold) | 68.81 | 72.27 (slow_hot) | deg | 50 min | schematic |
+| sense-loop gain at 5% FS | 5% FS | 39.26 (fast_hot) | 62.29 | 64.04 (fast_cold) | dB | 30 min | extracted core |
+| bandwidth, 5% FS, residual offset -0.5 mV | 5% FS, OFS 1 | 5.449 (fast_hot) | 7.256 | 9.635 (slow_cold) | MHz | 4 min | extracted core |
+| supply current at full scale |  |  | 0.4984 |  | mA | 1.7 max | extracted core |
+| input noise, 1 kHz to 5 MHz | 5% FS |  | 57.15 |  | uV rms | 60 max (stretch) | extracted core |
+| input noise, 1 kHz to 5 MHz | 100% FS |  | 57.48 |  | uV rms | 60 max (stretch) | extracted core |
+| rail ripple rejection at 1 MHz | 5% FS |  | 59.45 |  | dB | 40 min (stretch) | extracted core |
+| rail ripple rejection at 1 MHz | 100% FS |  | 56.95 |  | dB | 40 min (stretch) | extracted core |
+| output error from power-up, codes written | 5% FS | -0.1366 (slow_cold) | 0.0383 | 0.2114 (fast_hot) | % FS | +/-3 | extracted core |
+| output error from power-up, codes written | 50% FS | -0.2096 (slow_cold) | -0.03781 | 0.0627 (fast_hot) | % FS | +/-3 | extracted core |
+| output error from power-up, codes written | 100% FS | -0.2758 (slow_cold) | -0.08318 | -0.004564 (fast_hot) | % FS | +/-3 | extracted core |
+| drop across the pass device, full scale | GAIN 31 | 0.1101 (slow_cold) | 0.2288 | 0.2478 (slow_hot) | V | 0.1 min | extracted core |
+| drop across the output cascode, full scale | GAIN 31 | 0.2634 (slow_cold) | 0.344 | 0.5411 (fast_hot) | V | 0.1 min | extracted core |
+| D for the I0 sink, 5% FS, -1.0 mV | GAIN 31 | 0.71 (slow_cold) | 0.8211 | 1.033 (fast_cold) | V | 0.3 min | extracted core |
+| pass gate above the OTA's 70 dB span, full scale | GAIN 31 | -0.07308 (slow_cold) | 0.2819 | 0.6067 (fast_hot) | V | 0.1 min | extracted core |
+| OTA's 70 dB span above the pass gate, 5% FS | GAIN 31 | -0.1451 (fast_hot) | 0.4115 | 0.8374 (slow_cold) | V | 0.1 min | extracted core |
+| OTA gain at the corner's gate voltage | 5% FS | 54.12 (fast_hot) | 76.52 | 77.95 (fast_cold) | dB | 70 min | extracted core |
+| OTA gain at the corner's gate voltage | 100% FS | 59.09 (slow_cold) | 75.75 | 77.68 (fast_cold) | dB | 70 min | extracted core |
+| OUT settled to 1% FS after RANGE changes, 50 mA |  | 79.64 (fast_cold) | 96.15 | 123.2 (slow_hot) | ns | 250 max | extracted core |
+
 <!-- end of the 400 mA range -->
 
 `signoff run signoff/khasm_core.toml` passes DRC, LVS and the sense loop's
-phase margin on the drawn core alone (57.9 deg worst, fast_cold, full scale).
+phase margin on the drawn core alone (55.9 deg worst, fast_cold, full scale,
+in the 100 mA range).
 
 The Python model of the channel (`khasm/model.py`, doc/model.rst) takes its
 parameters from block benches on the same netlists. Its trimmed DC transfer
-agrees with the transistors within 0.014% FS at tt (row model_agreement,
+agrees with the transistors within 0.016% FS at tt (row model_agreement,
 0.3% FS max). Over 10,000 model samples a corner every part trims, within
 0.41 mV and 0.39% at worst against 1.5 mV and 1.0% (``make trim_yield``,
 doc/trim_yield.rst).
