@@ -422,4 +422,9 @@ Gate headroom and OTA gain in the 400 mA range
   while the two misses lie at opposite ends, 0.17 V short at slow_cold and
   0.24 V short at fast_hot. Only a wider OTA span would meet both, and the
   100 mA range's analysis shows that span capped near 1.43 V at fast_hot on
-  1.71 V. The three rows stay pending with these figures.
+  1.71 V. With the core extracted the design gives -0.073 V at slow_cold,
+  -0.145 V at fast_hot, and an OTA gain of 54.1 dB (fast_hot, 5%) and
+  59.1 dB (slow_cold, full scale) (``signoff run signoff/khasm.toml``). The
+  three rows stay pending with these figures. The rows that they protect
+  hold: trimmed offset within 0.48 mV and trimmed gain error within 0.18%
+  over 30 samples at each corner, and the 5% loop gain is 39.3 dB or more.
