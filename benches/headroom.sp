@@ -17,8 +17,8 @@ xdac x1 x4 ofs4 ofs3 ofs2 ofs1 ofs0 vdd 0 nb ib_dacn range khasm_dac
 xbuf t16 out out vdd 0 ib_buf khasm_buf
 
 * two more otas with their outputs held by one source, one balanced and one with 0.1 mV
-* across its inputs: gain is transconductance over output conductance. One sweep of both
-* halves the time of two sweeps of one, each point of which needs gmin stepping.
+* across its inputs: gain is transconductance over output conductance. Both are swept
+* together because every point of a sweep needs gmin stepping, so one sweep costs half of two.
 xbias_open vdd 0 ib_open ib_buf_open nb_open ib_dacn_open khasm_bias
 xota_open vdd 0 inp_open sn out_open ib_open khasm_ota
 vdiff inp_open sn 0

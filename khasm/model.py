@@ -339,7 +339,7 @@ def trimmed_errors(trim_blocks, corner_blocks):
     low = channel.read(trim.LOW_PCT, result.ofs_code, result.gain_code)
     high = channel.read(trim.HIGH_PCT, result.ofs_code, result.gain_code)
     line = trim.Line(0, low, high)
-    return result, line.intercept * 1e3, (line.slope / trim.NOMINAL_GAIN - 1) * 100
+    return result, line.intercept * 1e3, line.gain_error_pct
 
 
 def mismatch_between(nominal, sample, gate):

@@ -16,7 +16,6 @@ from khasm import measure, trim
 FULL_SCALE = 0.6
 VDD_MIN = 1.71
 SHUNT = 0.25
-NOMINAL_GAIN = 24.0
 RG_UNIT = 500.0
 
 

@@ -104,6 +104,10 @@ class Line:
         """Input-referred offset at zero current, DAC correction included."""
         return self.low / self.slope - self.span.shunt_volts(self.low_pct)
 
+    @property
+    def gain_error_pct(self):
+        return (self.slope / self.span.nominal_gain - 1) * 100
+
 
 def shunt_volts(load_pct, span=RANGE_100MA):
     return span.shunt_volts(load_pct)
@@ -238,7 +242,7 @@ class Trim:
             ofs_code=last.ofs_code,
             gain_code=gain_code,
             offset_mv=offset * 1e3,
-            gain_error_pct=(first.slope / self.span.nominal_gain - 1) * 100,
+            gain_error_pct=first.gain_error_pct,
             readings=list(self.readings),
         )
 

@@ -68,7 +68,7 @@ class SpiceChannel:
 def errors(low_pct, low, high, span=trim.RANGE_100MA):
     """Input-referred offset in mV and gain error in percent of readings at low_pct and the 80% point."""
     line = trim.Line(0, low, high, low_pct, span)
-    return line.intercept * 1e3, (line.slope / span.nominal_gain - 1) * 100
+    return line.intercept * 1e3, line.gain_error_pct
 
 
 def corner_errors(channel, ofs_code, gain_code, low_pct):
