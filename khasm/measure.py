@@ -84,6 +84,38 @@ def crossing(freq, magnitude, level):
     return 10 ** (x0 + (y - y0) * (x1 - x0) / (y1 - y0))
 
 
+def gain_window(level, gain_db, floor_db):
+    """Widest span of level over which gain_db stays at or above floor_db.
+
+    Each edge is interpolated, linear in dB, between the last point inside and
+    the first outside; a span that reaches the end of the sweep ends there.
+    """
+    level = np.asarray(level, dtype=float)
+    gain_db = np.asarray(gain_db, dtype=float)
+    if level.ndim != 1 or len(level) < 2 or gain_db.shape != level.shape:
+        raise MeasureError("the gain and its levels do not pair up")
+    if not np.all(np.isfinite(level)) or not np.all(np.isfinite(gain_db)):
+        raise MeasureError("non-finite gain or level")
+    if np.any(np.diff(level) <= 0):
+        raise MeasureError("levels are not increasing")
+    holding = gain_db >= floor_db
+    if not np.any(holding):
+        raise MeasureError(f"the gain never reaches {floor_db:g} dB")
+
+    def edge(inside, outside):
+        fraction = (floor_db - gain_db[inside]) / (gain_db[outside] - gain_db[inside])
+        return level[inside] + fraction * (level[outside] - level[inside])
+
+    steps = np.diff(np.concatenate(([0], holding.astype(int), [0])))
+    windows = []
+    for start, end in zip(np.nonzero(steps == 1)[0], np.nonzero(steps == -1)[0] - 1):
+        low = edge(start, start - 1) if start > 0 else level[0]
+        high = edge(end, end + 1) if end < len(level) - 1 else level[-1]
+        windows.append((high - low, low, high))
+    _, low, high = max(windows)
+    return low, high
+
+
 def phase_margin(freq, gain):
     """Unity-gain frequency and phase margin of a negative-feedback loop gain."""
     gain = np.asarray(gain)

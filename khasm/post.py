@@ -238,19 +238,13 @@ def figures_range_change(folder):
     }
 
 
-def ota_swing(v_out, i_balanced, i_stepped, step, gain_floor):
-    """Output span over which the ota's gain, held output current against input, stays above gain_floor."""
+def ota_swing(v_out, i_balanced, i_stepped, step, gain_floor_db):
+    """Output span over which the ota's gain, held output current against input, stays above the floor."""
     transconductance = (i_stepped - i_balanced) / step
     conductance = np.gradient(i_balanced, v_out)
     with np.errstate(divide="ignore", invalid="ignore"):
-        gain = np.abs(transconductance / conductance)
-    holding = np.isfinite(gain) & (gain >= gain_floor)
-    if not np.any(holding):
-        raise measure.MeasureError("the ota never reaches its gain floor")
-    edges = np.diff(np.concatenate(([0], holding.astype(int), [0])))
-    starts, ends = np.nonzero(edges == 1)[0], np.nonzero(edges == -1)[0] - 1
-    widest = np.argmax(ends - starts)
-    return v_out[starts[widest]], v_out[ends[widest]]
+        gain_db = 20 * np.log10(np.abs(transconductance / conductance))
+    return measure.gain_window(v_out, gain_db, gain_floor_db)
 
 
 def figures_headroom(folder):
@@ -259,7 +253,7 @@ def figures_headroom(folder):
     v_out_step, (i_stepped,) = measure.read_wrdata(folder / "headroom_ota_step.txt", 1)
     if len(v_out_step) != len(v_out) or np.any(v_out_step != v_out):
         raise measure.MeasureError("the two ota sweeps differ")
-    swing_low, swing_high = ota_swing(v_out, i_balanced, i_stepped, 0.1e-3, 10 ** (70 / 20))
+    swing_low, swing_high = ota_swing(v_out, i_balanced, i_stepped, 0.1e-3, 70)
     gate_full = np.interp(100, load_pct, gate)
     gate_low_load = np.interp(5, load_pct, gate)
     return {

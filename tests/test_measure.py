@@ -182,3 +182,34 @@ def test_phase_lag_that_never_comes_fails():
         measure.phase_lag(freq, 1 / (1 + 1j * freq / 1e12), 45)
     with pytest.raises(measure.MeasureError):
         measure.phase_lag(freq, np.zeros(601, dtype=complex), 45)
+
+
+def test_gain_window_interpolates_both_edges():
+    level = np.arange(0.0, 1.001, 0.1)
+    gain_db = np.array([40, 60, 75, 80, 80, 80, 80, 80, 65, 50, 40], dtype=float)
+    low, high = measure.gain_window(level, gain_db, 70)
+    assert low == pytest.approx(0.1 + 0.1 * 10 / 15)
+    assert high == pytest.approx(0.7 + 0.1 * 10 / 15)
+
+
+def test_gain_window_widest_in_both_orders():
+    level = np.arange(0.0, 1.001, 0.1)
+    short_first = np.array([40, 80, 40, 80, 80, 80, 80, 40, 40, 40, 40], dtype=float)
+    for gain_db, expected in ((short_first, (0.25, 0.65)), (short_first[::-1], (0.35, 0.75))):
+        assert measure.gain_window(level, gain_db, 60) == pytest.approx(expected)
+
+
+def test_gain_window_at_the_end_of_the_sweep():
+    level = np.linspace(0.2, 1.0, 5)
+    assert measure.gain_window(level, np.array([80, 80, 80, 60, 40.0]), 70) == pytest.approx((0.2, 0.7))
+
+
+@pytest.mark.parametrize("level, gain_db", [
+    (np.linspace(0, 1, 5), np.full(5, 50.0)),
+    (np.linspace(0, 1, 5), np.array([50, 80, np.nan, 80, 50])),
+    (np.array([0, 0.2, 0.2, 0.6, 0.8]), np.array([50, 80, 80, 80, 50.0])),
+    (np.linspace(0, 1, 5), np.array([50, 80, 80, 50.0])),
+])
+def test_gain_window_refuses_bad_input(level, gain_db):
+    with pytest.raises(measure.MeasureError):
+        measure.gain_window(level, gain_db, 70)

@@ -216,8 +216,9 @@ def test_garbled_run_file_fails(tmp_path, capsys):
     assert post.main(["post", "function", str(tmp_path)]) == 1
 
 
-def ota_sweeps(tmp_path, gain_of):
-    v_out = np.arange(0.05, 1.75001, 0.005)
+def ota_sweeps(tmp_path, gain_of, v_out=None):
+    if v_out is None:
+        v_out = np.arange(0.05, 1.75001, 0.005)
     conductance = 1e-6
     i_balanced = conductance * (v_out - 0.85)
     i_stepped = i_balanced + gain_of(v_out) * conductance * 0.1e-3
@@ -225,7 +226,7 @@ def ota_sweeps(tmp_path, gain_of):
     write_columns(tmp_path / "headroom_ota_step.txt", v_out, i_stepped)
 
 
-def test_headroom_window_and_margins(tmp_path):
+def loop_sweep(tmp_path):
     load_pct = np.linspace(5, 100, 96)
     gate = 1.2 - 0.005 * (load_pct - 5)
     outr = 0.6 * load_pct / 100
@@ -233,6 +234,18 @@ def test_headroom_window_and_margins(tmp_path):
     d = x4 - 0.1 - 0.002 * load_pct
     # 100 uA in rg1 at full scale
     write_columns(tmp_path / "headroom_loop.txt", load_pct, gate, load_pct * 0.5e-3, outr, x4, d)
+
+
+def ramp_gain(low, high, slope_db=200, peak_db=80):
+    """Gain of 70 dB at low and high, rising slope_db per volt inside up to peak_db."""
+    def gain_of(v_out):
+        gain_db = np.minimum(70 + slope_db * np.minimum(v_out - low, high - v_out), peak_db)
+        return 10 ** (gain_db / 20)
+    return gain_of
+
+
+def test_headroom_window_and_margins(tmp_path):
+    loop_sweep(tmp_path)
     # gain of 10^4 between 0.3 V and 1.4 V, 100 outside
     ota_sweeps(tmp_path, lambda v: np.where((v >= 0.3 - 1e-9) & (v <= 1.4 + 1e-9), 1e4, 100))
     figures = post.figures_headroom(tmp_path)
@@ -247,19 +260,49 @@ def test_headroom_window_and_margins(tmp_path):
     assert figures["d_cascode_100_v"] == pytest.approx(0.8 - 0.6, abs=1e-6)
 
 
+def test_headroom_edges_between_grid_points(tmp_path):
+    # on a 20 mV grid the nearest points inside are 0.33 V and 1.39 V, 19 mV and 17 mV away
+    loop_sweep(tmp_path)
+    ota_sweeps(tmp_path, ramp_gain(0.311, 1.407), v_out=np.arange(0.05, 1.75001, 0.02))
+    figures = post.figures_headroom(tmp_path)
+    assert figures["swing_low_v"] == pytest.approx(0.311, abs=1e-4)
+    assert figures["swing_high_v"] == pytest.approx(1.407, abs=1e-4)
+    assert figures["margin_low_v"] == pytest.approx(0.725 - 0.311, abs=1e-4)
+    assert figures["margin_high_v"] == pytest.approx(1.407 - 1.2, abs=1e-4)
+
+
 def test_headroom_takes_the_widest_window():
     v_out = np.linspace(0, 1, 101)
-    gain = np.where((v_out > 0.1) & (v_out < 0.2), 1e4, 10)
-    gain = np.where((v_out > 0.4) & (v_out < 0.9), 1e4, gain)
     i_balanced = 1e-6 * v_out
-    low, high = post.ota_swing(v_out, i_balanced, i_balanced + gain * 1e-10, 1e-4, 3162)
-    assert (low, high) == pytest.approx((0.41, 0.89))
+    # 80 dB inside, 20 dB outside: each edge lies a sixth of a step beyond the last point inside
+    for narrow, wide, edges in (((0.1, 0.2), (0.4, 0.9), (0.41, 0.89)), ((0.75, 0.85), (0.1, 0.6), (0.11, 0.59))):
+        inside = ((v_out > narrow[0]) & (v_out < narrow[1])) | ((v_out > wide[0]) & (v_out < wide[1]))
+        gain = np.where(inside, 1e4, 10)
+        low, high = post.ota_swing(v_out, i_balanced, i_balanced + gain * 1e-10, 1e-4, 70)
+        assert (low, high) == pytest.approx((edges[0] - 0.01 / 6, edges[1] + 0.01 / 6))
 
 
 def test_headroom_without_gain_fails(tmp_path):
     load_pct = np.linspace(5, 100, 96)
     write_columns(tmp_path / "headroom_loop.txt", load_pct, load_pct, load_pct, load_pct, load_pct, load_pct)
     ota_sweeps(tmp_path, lambda v: np.full_like(v, 100.0))
+    assert post.main(["post", "headroom", str(tmp_path)]) == 1
+
+
+def test_headroom_without_stepped_sweep_fails(tmp_path):
+    loop_sweep(tmp_path)
+    ota_sweeps(tmp_path, ramp_gain(0.3, 1.4))
+    (tmp_path / "headroom_ota_step.txt").unlink()
+    assert post.main(["post", "headroom", str(tmp_path)]) == 1
+
+
+def test_headroom_garbled_sweep_fails(tmp_path):
+    loop_sweep(tmp_path)
+    ota_sweeps(tmp_path, ramp_gain(0.3, 1.4))
+    path = tmp_path / "headroom_ota.txt"
+    lines = path.read_text().splitlines()
+    lines[40] = lines[40].split()[0] + " garbled"
+    path.write_text("\n".join(lines) + "\n")
     assert post.main(["post", "headroom", str(tmp_path)]) == 1
 
 
