@@ -16,28 +16,54 @@ xvcref sn vc nb 0 khasm_vcref
 xdac x1 x4 ofs4 ofs3 ofs2 ofs1 ofs0 vdd 0 nb ib_dacn range khasm_dac
 xbuf t16 out out vdd 0 ib_buf khasm_buf
 
-* two more otas with their outputs held by one source, one balanced and one with 0.1 mV
-* across its inputs: gain is transconductance over output conductance. Both are swept
-* together because every point of a sweep needs gmin stepping, so one sweep costs half of two.
-xbias_open vdd 0 ib_open ib_buf_open nb_open ib_dacn_open khasm_bias
-xota_open vdd 0 inp_open sn out_open ib_open khasm_ota
-vdiff inp_open sn 0
-xbias_step vdd 0 ib_step ib_buf_step nb_step ib_dacn_step khasm_bias
-xota_step vdd 0 inp_step sn out_step ib_step khasm_ota
-vdiff_step inp_step sn 0.1m
+* open ota on sources of its own, set from the channel at 5% full scale before the levels are
+* stepped. Its output is held at each level through an inductor, which opens it for the ac.
+vdd_open vdd_open 0 {vdd}
+vsn_open sn_open 0 {vrail}
+vbias_open ib_open 0 0.85
+xota_open vdd_open 0 inp_open sn_open out_open ib_open khasm_ota
+vdiff inp_open sn_open dc 0 ac 1
+lhold out_open hold 1e12
 vhold hold 0 0.8
-vout_open out_open hold 0
-vout_step out_step hold 0
 
 .control
 set num_threads=1
 dc vpct 5 100 95
 wrdata headroom_loop.txt v(g) v(sp,x1) v(outr) v(x4) v(xcore.xpass.d)
-dc vhold 0.05 1.75 20m
-wrdata headroom_ota.txt i(vout_open)
-wrdata headroom_ota_step.txt i(vout_step)
 
-* i0 sink at 5% full scale with a residual offset of -1.0 mV
+* supply, bias and common mode of the channel's ota
+let supply = v(vdd)[0]
+let bias = v(ib_ota)[0]
+let common = v(sn)[0]
+alter vdd_open dc = supply
+alter vbias_open dc = bias
+alter vsn_open dc = common
+
+* Switch the channel off, so that each level's operating point solves little more than the
+* open ota. Under the kit's HSPICE mode every operating point starts afresh.
+alter vsupply dc = 0
+alter vrail dc = 0
+alter vpct dc = 0
+
+* gain at 1 Hz for each output level
+setplot new
+set levels_plot = $curplot
+let level = 0.05 + 0.02 * vector(86)
+let gain = 0 * level
+setscale level
+let k = 0
+while k < length(level)
+    alter vhold dc = level[k]
+    ac lin 1 1 1
+    set ac_plot = $curplot
+    setplot $levels_plot
+    let gain[k] = mag({$ac_plot}.v(out_open))
+    destroy $ac_plot
+    let k = k + 1
+end
+wrdata headroom_ota.txt gain
+
+* i0 sink at 5% full scale with a residual offset of -1.0 mV; reset restores the channel's sources
 alterparam ofs_code=2
 reset
 op

@@ -238,22 +238,18 @@ def figures_range_change(folder):
     }
 
 
-def ota_swing(v_out, i_balanced, i_stepped, step, gain_floor_db):
-    """Output span over which the ota's gain, held output current against input, stays above the floor."""
-    transconductance = (i_stepped - i_balanced) / step
-    conductance = np.gradient(i_balanced, v_out)
-    with np.errstate(divide="ignore", invalid="ignore"):
-        gain_db = 20 * np.log10(np.abs(transconductance / conductance))
-    return measure.gain_window(v_out, gain_db, gain_floor_db)
+def ota_swing(level, gain, floor_db):
+    """Output span over which the open ota's gain stays above floor_db."""
+    gain = np.abs(np.asarray(gain))
+    with np.errstate(divide="ignore"):
+        gain_db = 20 * np.log10(gain)
+    return measure.gain_window(level, gain_db, floor_db)
 
 
 def figures_headroom(folder):
     load_pct, (gate, v_rg1, outr, x4, d) = measure.read_wrdata(folder / "headroom_loop.txt", 5)
-    v_out, (i_balanced,) = measure.read_wrdata(folder / "headroom_ota.txt", 1)
-    v_out_step, (i_stepped,) = measure.read_wrdata(folder / "headroom_ota_step.txt", 1)
-    if len(v_out_step) != len(v_out) or np.any(v_out_step != v_out):
-        raise measure.MeasureError("the two ota sweeps differ")
-    swing_low, swing_high = ota_swing(v_out, i_balanced, i_stepped, 0.1e-3, 70)
+    level, (gain,) = measure.read_wrdata(folder / "headroom_ota.txt", 1)
+    swing_low, swing_high = ota_swing(level, gain, 70)
     gate_full = np.interp(100, load_pct, gate)
     gate_low_load = np.interp(5, load_pct, gate)
     return {

@@ -216,14 +216,10 @@ def test_garbled_run_file_fails(tmp_path, capsys):
     assert post.main(["post", "function", str(tmp_path)]) == 1
 
 
-def ota_sweeps(tmp_path, gain_of, v_out=None):
-    if v_out is None:
-        v_out = np.arange(0.05, 1.75001, 0.005)
-    conductance = 1e-6
-    i_balanced = conductance * (v_out - 0.85)
-    i_stepped = i_balanced + gain_of(v_out) * conductance * 0.1e-3
-    write_columns(tmp_path / "headroom_ota.txt", v_out, i_balanced)
-    write_columns(tmp_path / "headroom_ota_step.txt", v_out, i_stepped)
+def ota_levels(tmp_path, gain_of, level=None):
+    if level is None:
+        level = np.arange(0.05, 1.75001, 0.02)
+    write_columns(tmp_path / "headroom_ota.txt", level, gain_of(level))
 
 
 def loop_sweep(tmp_path):
@@ -238,32 +234,31 @@ def loop_sweep(tmp_path):
 
 def ramp_gain(low, high, slope_db=200, peak_db=80):
     """Gain of 70 dB at low and high, rising slope_db per volt inside up to peak_db."""
-    def gain_of(v_out):
-        gain_db = np.minimum(70 + slope_db * np.minimum(v_out - low, high - v_out), peak_db)
+    def gain_of(level):
+        gain_db = np.minimum(70 + slope_db * np.minimum(level - low, high - level), peak_db)
         return 10 ** (gain_db / 20)
     return gain_of
 
 
 def test_headroom_window_and_margins(tmp_path):
     loop_sweep(tmp_path)
-    # gain of 10^4 between 0.3 V and 1.4 V, 100 outside
-    ota_sweeps(tmp_path, lambda v: np.where((v >= 0.3 - 1e-9) & (v <= 1.4 + 1e-9), 1e4, 100))
+    ota_levels(tmp_path, ramp_gain(0.3, 1.4), level=np.arange(0.05, 1.75001, 0.005))
     figures = post.figures_headroom(tmp_path)
-    assert figures["swing_low_v"] == pytest.approx(0.3, abs=0.006)
-    assert figures["swing_high_v"] == pytest.approx(1.4, abs=0.006)
+    assert figures["swing_low_v"] == pytest.approx(0.3, abs=1e-4)
+    assert figures["swing_high_v"] == pytest.approx(1.4, abs=1e-4)
     assert figures["gate_5_v"] == pytest.approx(1.2, abs=1e-6)
     assert figures["gate_100_v"] == pytest.approx(1.2 - 5.0 * 0.095, abs=1e-6)
-    assert figures["margin_low_v"] == pytest.approx(0.725 - 0.3, abs=0.006)
-    assert figures["margin_high_v"] == pytest.approx(0.2, abs=0.006)
+    assert figures["margin_low_v"] == pytest.approx(0.725 - 0.3, abs=1e-4)
+    assert figures["margin_high_v"] == pytest.approx(0.2, abs=1e-4)
     assert figures["ipass_100_ua"] == pytest.approx(100.0, rel=1e-6)
     assert figures["d_pass_100_v"] == pytest.approx(0.3, abs=1e-6)
     assert figures["d_cascode_100_v"] == pytest.approx(0.8 - 0.6, abs=1e-6)
 
 
 def test_headroom_edges_between_grid_points(tmp_path):
-    # on a 20 mV grid the nearest points inside are 0.33 V and 1.39 V, 19 mV and 17 mV away
+    # on the 20 mV grid the nearest levels inside are 0.33 V and 1.39 V, 19 mV and 17 mV away
     loop_sweep(tmp_path)
-    ota_sweeps(tmp_path, ramp_gain(0.311, 1.407), v_out=np.arange(0.05, 1.75001, 0.02))
+    ota_levels(tmp_path, ramp_gain(0.311, 1.407))
     figures = post.figures_headroom(tmp_path)
     assert figures["swing_low_v"] == pytest.approx(0.311, abs=1e-4)
     assert figures["swing_high_v"] == pytest.approx(1.407, abs=1e-4)
@@ -272,33 +267,34 @@ def test_headroom_edges_between_grid_points(tmp_path):
 
 
 def test_headroom_takes_the_widest_window():
-    v_out = np.linspace(0, 1, 101)
-    i_balanced = 1e-6 * v_out
-    # 80 dB inside, 20 dB outside: each edge lies a sixth of a step beyond the last point inside
+    level = np.linspace(0, 1, 101)
+    # 80 dB inside, 20 dB outside: each edge lies a sixth of a step beyond the last level inside
     for narrow, wide, edges in (((0.1, 0.2), (0.4, 0.9), (0.41, 0.89)), ((0.75, 0.85), (0.1, 0.6), (0.11, 0.59))):
-        inside = ((v_out > narrow[0]) & (v_out < narrow[1])) | ((v_out > wide[0]) & (v_out < wide[1]))
-        gain = np.where(inside, 1e4, 10)
-        low, high = post.ota_swing(v_out, i_balanced, i_balanced + gain * 1e-10, 1e-4, 70)
+        inside = ((level > narrow[0]) & (level < narrow[1])) | ((level > wide[0]) & (level < wide[1]))
+        low, high = post.ota_swing(level, np.where(inside, 1e4, 10), 70)
         assert (low, high) == pytest.approx((edges[0] - 0.01 / 6, edges[1] + 0.01 / 6))
 
 
 def test_headroom_without_gain_fails(tmp_path):
-    load_pct = np.linspace(5, 100, 96)
-    write_columns(tmp_path / "headroom_loop.txt", load_pct, load_pct, load_pct, load_pct, load_pct, load_pct)
-    ota_sweeps(tmp_path, lambda v: np.full_like(v, 100.0))
+    loop_sweep(tmp_path)
+    ota_levels(tmp_path, lambda level: np.full_like(level, 100.0))
     assert post.main(["post", "headroom", str(tmp_path)]) == 1
 
 
-def test_headroom_without_stepped_sweep_fails(tmp_path):
+def test_headroom_level_left_unset_fails(tmp_path):
     loop_sweep(tmp_path)
-    ota_sweeps(tmp_path, ramp_gain(0.3, 1.4))
-    (tmp_path / "headroom_ota_step.txt").unlink()
+    ota_levels(tmp_path, lambda level: np.where(np.isclose(level, 0.91), 0.0, ramp_gain(0.3, 1.4)(level)))
     assert post.main(["post", "headroom", str(tmp_path)]) == 1
 
 
-def test_headroom_garbled_sweep_fails(tmp_path):
+def test_headroom_without_levels_fails(tmp_path):
     loop_sweep(tmp_path)
-    ota_sweeps(tmp_path, ramp_gain(0.3, 1.4))
+    assert post.main(["post", "headroom", str(tmp_path)]) == 1
+
+
+def test_headroom_garbled_levels_fail(tmp_path):
+    loop_sweep(tmp_path)
+    ota_levels(tmp_path, ramp_gain(0.3, 1.4))
     path = tmp_path / "headroom_ota.txt"
     lines = path.read_text().splitlines()
     lines[40] = lines[40].split()[0] + " garbled"
