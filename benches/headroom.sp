@@ -26,12 +26,27 @@ vdiff inp_open sn_open dc 0 ac 1
 lhold out_open hold 1e12
 vhold hold 0 0.8
 
+* Newton reaches the open ota's operating point from these starting values, the folding nodes
+* taken from above their solution, in a few tens of iterations. From the kit's initial junction
+* guess it fails at many levels (every level at slow_cold), each of which then needs gmin stepping.
+.nodeset v(xota_open.f1)={vdd-0.1} v(xota_open.f2)={vdd-0.1} v(xota_open.a)=0.73
++ v(xota_open.tail)=0.34 v(xota_open.n1)=0.17 v(xota_open.n2)=0.17
+
 .control
 set num_threads=1
 dc vpct 5 100 95
 wrdata headroom_loop.txt v(g) v(sp,x1) v(outr) v(x4) v(xcore.xpass.d)
+set loop_plot = $curplot
 
-* supply, bias and common mode of the channel's ota
+* i0 sink at 5% full scale with a residual offset of -1.0 mV
+alterparam ofs_code=2
+reset
+op
+let sink = v(xcore.xpass.d)
+echo "d_sink_1mv_v = $&sink"
+
+* supply, bias and common mode of the channel's ota at 5% full scale
+setplot $loop_plot
 let supply = v(vdd)[0]
 let bias = v(ib_ota)[0]
 let common = v(sn)[0]
@@ -44,6 +59,11 @@ alter vsn_open dc = common
 alter vsupply dc = 0
 alter vrail dc = 0
 alter vpct dc = 0
+
+* The gain hangs on the cascodes' operating point, which the default reltol leaves up to 0.07 dB
+* off when Newton converges directly. Bypass skips the idle channel's devices.
+option reltol=1e-6
+option bypass=1
 
 * gain at 1 Hz for each output level
 setplot new
@@ -62,12 +82,5 @@ while k < length(level)
     let k = k + 1
 end
 wrdata headroom_ota.txt gain
-
-* i0 sink at 5% full scale with a residual offset of -1.0 mV; reset restores the channel's sources
-alterparam ofs_code=2
-reset
-op
-let sink = v(xcore.xpass.d)
-echo "d_sink_1mv_v = $&sink"
 .endc
 .end
