@@ -11,7 +11,8 @@ vrail rail_src 0 {vrail}
 ipa load 0 50m
 
 * reset held through the operating point, both pairs written, then the range switched up and back
-.param t_reset=0.2u t_write=0.5u t_write_400=0.7u t_up=2u t_down=5u
+* each range's level is read over 0.3 us from 2 us after the last write and after each edge
+.param t_reset=50n t_write=0.1u t_write_400=0.3u t_up=2.7u t_down=5.05u
 .param write_ofs=19 write_gain=24 write_ofs_400=5 write_gain_400=12
 .include $ROOT/benches/register_writes.spice
 
@@ -21,9 +22,15 @@ rswitch switch_src switch 1k
 
 xdut vdd 0 sp sn out switch clk rst_n we wdata10 wdata9 wdata8 wdata7 wdata6 wdata5 wdata4 wdata3 wdata2 wdata1 wdata0 khasm
 
+* at the default truncation tolerance and 5 ns steps the trapezoidal rule rings for about 60 ns
+* after each range edge and reads the settling 30 ns long. trtol=1 keeps the steps short there
+* and lets them grow to 20 ns on the flats.
+.option klu trtol=1
+
 .control
 set num_threads=1
-tran 5n 8u
-wrdata range_change.txt v(out) v(switch) v(vdd)
+save out switch vdd we
+tran 5n 7.4u 0 20n
+wrdata range_change.txt v(out) v(switch) v(vdd) v(we)
 .endc
 .end

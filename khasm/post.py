@@ -74,6 +74,12 @@ def figures_buffer_ac(folder):
     }
 
 
+# a level is read over a window that starts 2 us after its event, because the range switch's
+# tail takes about 1 us to decay
+SETTLING = 2e-6
+LEVEL_WINDOW = 0.3e-6
+
+
 def pulse(time, vsh):
     """Start and end of the one pulse of the shunt voltage, with the last samples before each edge."""
     middle = (vsh.min() + vsh.max()) / 2
@@ -84,16 +90,38 @@ def pulse(time, vsh):
     return edges
 
 
+def settled_level(time, value, event, end):
+    """Mean of value over the window that ends at end, which must start 2 us after event."""
+    start = end - LEVEL_WINDOW
+    if start < event + SETTLING:
+        raise measure.MeasureError(f"a level is read from {start * 1e6:.4g} us, less than "
+                                   f"{SETTLING * 1e6:g} us after its event at {event * 1e6:.4g} us")
+    held = time <= end
+    return measure.mean_after(time[held], value[held], start)
+
+
+def resampled(time, value, step=0.1e-9):
+    """value on a uniform grid, straight between the simulator's points.
+
+    A settling time read on this grid falls where the response crosses into its band, not on the
+    simulator's next point, which can lie a whole step later.
+    """
+    grid = np.arange(time[0], time[-1], step)
+    return grid, np.interp(grid, time, value)
+
+
 def figures_step(folder):
     time, (out, vsh) = measure.read_wrdata(folder / "step.txt", 2)
     edges = pulse(time, vsh)
     t_rise, t_fall = time[edges[0]], time[edges[1]]
     first = time < t_fall
-    low = measure.mean_after(time[time < t_rise], out[time < t_rise], 0.8 * t_rise)
-    high = measure.mean_after(time[first], out[first], t_fall - 0.2 * (t_fall - t_rise))
-    low_end = measure.mean_after(time, out, time[-1] - 0.2 * (time[-1] - t_fall))
-    rise = measure.settling_time(time[first], out[first], t_rise, low, high)
-    fall = measure.settling_time(time, out, t_fall, high, low_end)
+    low = settled_level(time, out, time[0], t_rise)
+    high = settled_level(time, out, t_rise, t_fall)
+    low_end = settled_level(time, out, t_fall, time[-1])
+    fine_time, fine_out = resampled(time, out)
+    fine_first = fine_time < t_fall
+    rise = measure.settling_time(fine_time[fine_first], fine_out[fine_first], t_rise, low, high)
+    fall = measure.settling_time(fine_time, fine_out, t_fall, high, low_end)
     overshoot = max(out[first].max() - high, low_end - out[time >= t_fall].min())
     return {
         "settle_ns": max(rise, fall) * 1e9,
@@ -162,8 +190,8 @@ def figures_function(folder):
     supply = vdd[-1]
     span = selected_range(range_pin[-1], supply)
     selected = trim.RANGES.index(span)
-    writes = [(at, word) for at, word in register_writes(time, clk, we, wdata, supply)
-              if decoded(word)[0] == selected]
+    every_write = register_writes(time, clk, we, wdata, supply)
+    writes = [(at, word) for at, word in every_write if decoded(word)[0] == selected]
     if not writes:
         raise measure.MeasureError(f"no write reaches the pair of range {selected}")
     write, word = writes[-1]
@@ -171,21 +199,24 @@ def figures_function(folder):
     edge = min(at for at, other in writes if other == word and at > write - 0.1e-6)
     _, ofs_code, gain_code = decoded(word)
 
-    start = time[-1] - 2e-6
-    vout = measure.mean_after(time, out, start)
-    vin = measure.mean_after(time, vsh, start)
+    last_write = every_write[-1][0]
+    vout = settled_level(time, out, last_write, time[-1])
+    vin = settled_level(time, vsh, last_write, time[-1])
 
     # a 1.71 V corner's supply ends its ramp a few mV short of 1.71 V behind its source resistance
     supply_up = measure.rise_time(time, vdd, min(VDD_MIN, supply - 0.005))
-    ramp = time < measure.rise_time(time, vsh, 0.5 * vin)
+    load_on = measure.rise_time(time, vsh, 0.5 * vin)
+    ramp = time < load_on
 
     # reset codes until the first write, then the written pairs
     first_write = measure.rise_time(time, we, supply / 2)
     if first_write < supply_up + 2e-6:
         raise measure.MeasureError("the write comes less than 2 us after the supply")
     before = time < first_write
-    reset_level = measure.mean_after(time[before], out[before], first_write - 1.5e-6)
+    reset_level = settled_level(time[before], out[before], load_on, first_write)
     band = 0.01 * FULL_SCALE
+    fine_time, fine_out = resampled(time, out)
+    fine_before = fine_time < first_write
     return {
         "error_pct_fs": (vout - ideal_out(vin, ofs_code, gain_code, span)) / FULL_SCALE * 100,
         "out_v": vout,
@@ -193,9 +224,10 @@ def figures_function(folder):
         "ofs_code": ofs_code,
         "gain_code": gain_code,
         "ramp_peak_v": out[ramp].max(),
-        "valid_us": measure.settling_time(time[before], out[before], supply_up, out[0], reset_level,
-                                          absolute=band) * 1e6,
-        "write_settle_ns": measure.settling_time(time, out, edge, reset_level, vout, absolute=band) * 1e9,
+        "valid_us": measure.settling_time(fine_time[fine_before], fine_out[fine_before], supply_up, out[0],
+                                          reset_level, absolute=band) * 1e6,
+        "write_settle_ns": measure.settling_time(fine_time, fine_out, edge, reset_level, vout,
+                                                 absolute=band) * 1e9,
     }
 
 
@@ -203,32 +235,39 @@ def figures_overload(folder):
     time, (out, vsh) = measure.read_wrdata(folder / "overload.txt", 2)
     edges = pulse(time, vsh)
     t_start, t_end = time[edges[0]], time[edges[1]]
-    before = measure.mean_after(time[time < t_start], out[time < t_start], 0.8 * t_start)
+    if time[-1] < t_end + SETTLING:
+        raise measure.MeasureError("the run ends less than 2 us after the overload")
+    before = settled_level(time, out, time[0], t_start)
     during = (time > t_start) & (time < t_end)
+    fine_time, fine_out = resampled(time, out)
     return {
         "clip_v": out[during].max(),
-        "recovery_ns": measure.settling_time(time, out, t_end, out[edges[1]], before,
+        "recovery_ns": measure.settling_time(fine_time, fine_out, t_end, out[edges[1]], before,
                                              absolute=0.01 * FULL_SCALE) * 1e9,
     }
 
 
 def figures_range_change(folder):
-    time, (out, range_pin, vdd) = measure.read_wrdata(folder / "range_change.txt", 3)
+    time, (out, range_pin, vdd, we) = measure.read_wrdata(folder / "range_change.txt", 4)
     half = vdd[-1] / 2
     high = range_pin > half
     edges = np.nonzero(np.diff(high.astype(int)))[0]
     if len(edges) != 2 or high[edges[0]] or not high[edges[0] + 1] or high[edges[1] + 1]:
         raise measure.MeasureError("the range does not rise once and fall once")
     t_up, t_down = time[edges[0] + 1], time[edges[1] + 1]
+    enabled = np.nonzero(we > half)[0]
+    if len(enabled) == 0 or time[enabled[-1]] > t_up:
+        raise measure.MeasureError("the code pairs are not written before the range rises")
     band = 0.01 * FULL_SCALE
 
-    # each range's own level over the last 20% of its stretch
-    low_range = measure.mean_after(time[time < t_up], out[time < t_up], 0.8 * t_up)
-    held = time < t_down
-    high_range = measure.mean_after(time[held], out[held], t_down - 0.2 * (t_down - t_up))
-    low_again = measure.mean_after(time, out, time[-1] - 0.2 * (time[-1] - t_down))
-    up = measure.settling_time(time[held], out[held], t_up, low_range, high_range, absolute=band)
-    down = measure.settling_time(time, out, t_down, high_range, low_again, absolute=band)
+    # each range's own level at the end of its stretch
+    low_range = settled_level(time, out, time[enabled[-1]], t_up)
+    high_range = settled_level(time, out, t_up, t_down)
+    low_again = settled_level(time, out, t_down, time[-1])
+    fine_time, fine_out = resampled(time, out)
+    held = fine_time < t_down
+    up = measure.settling_time(fine_time[held], fine_out[held], t_up, low_range, high_range, absolute=band)
+    down = measure.settling_time(fine_time, fine_out, t_down, high_range, low_again, absolute=band)
     return {
         "settle_ns": max(up, down) * 1e9,
         "settle_up_ns": up * 1e9,

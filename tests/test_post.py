@@ -7,26 +7,29 @@ from khasm import post
 from test_measure import write_columns
 
 
-def step_run(tmp_path, tau_rise, tau_fall):
-    time = np.linspace(0, 9e-6, 90001)
-    vsh = np.where((time >= 3e-6) & (time < 6e-6), 22.5e-3, 2.5e-3)
+def step_levels(time, rise_at, fall_at):
+    return np.where((time >= rise_at) & (time < fall_at), 22.5e-3, 2.5e-3)
+
+
+def step_run(tmp_path, tau_rise, tau_fall, rise_at=2.35e-6, fall_at=4.7e-6):
+    time = np.linspace(0, 7.05e-6, 70501)
     out = np.full_like(time, 0.06)
-    rising = (time >= 3e-6) & (time < 6e-6)
-    out[rising] = 0.54 - 0.48 * np.exp(-(time[rising] - 3e-6) / tau_rise)
-    falling = time >= 6e-6
-    out[falling] = 0.06 + 0.48 * np.exp(-(time[falling] - 6e-6) / tau_fall)
-    write_columns(tmp_path / "step.txt", time, out, vsh)
+    rising = (time >= rise_at) & (time < fall_at)
+    out[rising] = 0.54 - 0.48 * np.exp(-(time[rising] - rise_at) / tau_rise)
+    falling = time >= fall_at
+    out[falling] = 0.06 + 0.48 * np.exp(-(time[falling] - fall_at) / tau_fall)
+    write_columns(tmp_path / "step.txt", time, out, step_levels(time, rise_at, fall_at))
     return post.figures_step(tmp_path)
 
 
 def test_step_overshoot_on_either_edge(tmp_path):
-    time = np.linspace(0, 9e-6, 90001)
-    vsh = np.where((time >= 3e-6) & (time < 6e-6), 22.5e-3, 2.5e-3)
-    base = np.where((time >= 3e-6) & (time < 6e-6), 0.54, 0.06)
-    bump_up = 0.12 * np.exp(-(((time - 3.1e-6) / 20e-9) ** 2))
+    time = np.linspace(0, 7.05e-6, 70501)
+    vsh = step_levels(time, 2.35e-6, 4.7e-6)
+    base = np.where(vsh > 10e-3, 0.54, 0.06)
+    bump_up = 0.12 * np.exp(-(((time - 2.45e-6) / 20e-9) ** 2))
     write_columns(tmp_path / "step.txt", time, base + bump_up, vsh)
     assert post.figures_step(tmp_path)["overshoot_pct_fs"] == pytest.approx(20.0, abs=0.1)
-    bump_down = 0.06 * np.exp(-(((time - 6.1e-6) / 20e-9) ** 2))
+    bump_down = 0.06 * np.exp(-(((time - 4.8e-6) / 20e-9) ** 2))
     write_columns(tmp_path / "step.txt", time, base - bump_down, vsh)
     assert post.figures_step(tmp_path)["overshoot_pct_fs"] == pytest.approx(10.0, abs=0.1)
 
@@ -34,8 +37,27 @@ def test_step_overshoot_on_either_edge(tmp_path):
 def test_step_takes_the_slower_edge_in_both_orders(tmp_path):
     slow_rise = step_run(tmp_path, 40e-9, 10e-9)
     assert slow_rise["settle_ns"] == pytest.approx(40 * math.log(100), rel=0.02)
+    assert slow_rise["settle_fall_ns"] == pytest.approx(10 * math.log(100), rel=0.05)
     slow_fall = step_run(tmp_path, 10e-9, 40e-9)
     assert slow_fall["settle_ns"] == pytest.approx(40 * math.log(100), rel=0.02)
+    assert slow_fall["settle_rise_ns"] == pytest.approx(10 * math.log(100), rel=0.05)
+
+
+def test_step_levels_read_too_soon_after_an_edge_fail(tmp_path):
+    with pytest.raises(post.measure.MeasureError):
+        step_run(tmp_path, 10e-9, 10e-9, fall_at=4.5e-6)
+    with pytest.raises(post.measure.MeasureError):
+        step_run(tmp_path, 10e-9, 10e-9, rise_at=2e-6)
+
+
+def test_settled_level_reads_the_window_before_its_end():
+    time = np.linspace(0, 4e-6, 4001)
+    ramp = time * 1e6
+    # mean of t over 2.5 to 2.8 us, the samples past the end left out
+    assert post.settled_level(time, ramp, 0.4e-6, 2.8e-6) == pytest.approx(2.65, abs=1e-6)
+    assert post.settled_level(time, -ramp, 0.5e-6, 2.8e-6) == pytest.approx(-2.65, abs=1e-6)
+    with pytest.raises(post.measure.MeasureError):
+        post.settled_level(time, ramp, 0.6e-6, 2.8e-6)
 
 
 def levels(code, bits, high=1.8):
@@ -47,21 +69,21 @@ def word(pair, ofs_code, gain_code):
 
 
 def power_up_run(tmp_path, out_of_time, ofs_code=19, gain_code=24, ofs_400=5, gain_400=12, selected=0,
-                 span=post.trim.RANGE_100MA):
-    """Supply ramp to 10 us, 50% FS on the shunt from 10 us, the 100 mA range's pair written at 14 us and
-    the 400 mA range's at 14.2 us, each on clock edges 10 ns and 30 ns after WE rises."""
-    time = np.linspace(0, 18e-6, 18001 * 4)
+                 span=post.trim.RANGE_100MA, writes_at=(12.4e-6, 12.6e-6), end=15e-6):
+    """Supply ramp to 10 us, 50% FS on the shunt from 10 us, the 100 mA range's pair written at 12.4 us and
+    the 400 mA range's at 12.6 us, each on clock edges 10 ns and 30 ns after WE rises."""
+    time = np.linspace(0, end, int(round(end / 0.25e-9)) + 1)
     vdd = np.minimum(time / 10e-6, 1.0) * 1.8
     vsh = np.where(time >= 10e-6, span.shunt_volts(50), 0.0)
     clk = np.zeros_like(time)
     we = np.zeros_like(time)
-    for start in (14e-6, 14.2e-6):
+    for start in writes_at:
         we[(time >= start) & (time < start + 40e-9)] = 1.8
         for edge in (10e-9, 30e-9):
             clk[(time >= start + edge) & (time < start + edge + 10e-9)] = 1.8
     first = levels(word(0, ofs_code, gain_code), 11)
     second = levels(word(1, ofs_400, gain_400), 11)
-    wdata = [np.where(time >= 14.2e-6, b, np.where(time >= 14e-6, a, 0.0)) for a, b in zip(first, second)]
+    wdata = [np.where(time >= writes_at[1], b, np.where(time >= writes_at[0], a, 0.0)) for a, b in zip(first, second)]
     range_pin = np.full_like(time, 1.8 * selected)
     write_columns(tmp_path / "function.txt", time, out_of_time(time), vsh, vdd, clk, we, range_pin, *wdata)
     return post.figures_function(tmp_path)
@@ -127,17 +149,17 @@ def test_power_up_peak_and_valid_time(tmp_path):
 
 
 def test_write_settling_from_the_clock_edge(tmp_path):
-    # 0.3 V at reset codes, then 0.36 V with a 20 ns time constant from the edge at 14.01 us
+    # 0.3 V at reset codes, then 0.36 V with a 20 ns time constant from the edge at 12.41 us
     def out(time):
-        after = np.maximum(time - 14.01e-6, 0)
-        return np.where(time < 14.01e-6, 0.3, 0.36 - 0.06 * np.exp(-after / 20e-9))
+        after = np.maximum(time - 12.41e-6, 0)
+        return np.where(time < 12.41e-6, 0.3, 0.36 - 0.06 * np.exp(-after / 20e-9))
 
     figures = power_up_run(tmp_path, out)
     assert figures["write_settle_ns"] == pytest.approx(20 * math.log(0.06 / 0.006), abs=1.0)
 
 
 def test_power_up_peak_after_the_ramp_is_not_counted(tmp_path):
-    figures = power_up_run(tmp_path, lambda t: np.where((t > 15e-6) & (t < 15.5e-6), 0.9, 0.3))
+    figures = power_up_run(tmp_path, lambda t: np.where((t > 10.2e-6) & (t < 10.4e-6), 0.9, 0.3))
     assert figures["ramp_peak_v"] == pytest.approx(0.3)
 
 
@@ -151,13 +173,24 @@ def test_write_before_the_supply_is_up_fails(tmp_path):
         post.figures_function(tmp_path)
 
 
-def overload_run(tmp_path, clip, tau):
-    time = np.linspace(0, 16e-6, 16001)
-    on = (time >= 3e-6) & (time < 13e-6)
+def test_levels_read_too_soon_after_the_load_or_a_write_fail(tmp_path):
+    flat = lambda t: np.full_like(t, 0.3)
+    assert power_up_run(tmp_path, flat)["out_v"] == pytest.approx(0.3)
+    # the reset level from 11.5 us, 1.5 us after the load steps on
+    with pytest.raises(post.measure.MeasureError):
+        power_up_run(tmp_path, flat, writes_at=(11.8e-6, 12.0e-6))
+    # the final level from 14.2 us, 1.57 us after the last write
+    with pytest.raises(post.measure.MeasureError):
+        power_up_run(tmp_path, flat, end=14.5e-6)
+
+
+def overload_run(tmp_path, clip, tau, end=14.4e-6):
+    time = np.linspace(0, end, int(round(end / 1e-9)) + 1)
+    on = (time >= 2.35e-6) & (time < 12.35e-6)
     vsh = np.where(on, 62.5e-3, 12.5e-3)
     out = np.where(on, clip, 0.3)
-    after = time >= 13e-6
-    out[after] = 0.3 + (clip - 0.3) * np.exp(-(time[after] - 13e-6) / tau)
+    after = time >= 12.35e-6
+    out[after] = 0.3 + (clip - 0.3) * np.exp(-(time[after] - 12.35e-6) / tau)
     write_columns(tmp_path / "overload.txt", time, out, vsh)
     return post.figures_overload(tmp_path)
 
@@ -167,6 +200,11 @@ def test_overload_clip_and_recovery(tmp_path):
     assert figures["clip_v"] == pytest.approx(1.6)
     assert figures["recovery_ns"] == pytest.approx(50 * math.log(1.3 / 0.006), rel=0.02)
     assert overload_run(tmp_path, 0.9, 20e-9)["recovery_ns"] == pytest.approx(20 * math.log(0.6 / 0.006), rel=0.05)
+
+
+def test_overload_run_ending_soon_after_the_overload_fails(tmp_path):
+    with pytest.raises(post.measure.MeasureError):
+        overload_run(tmp_path, 1.6, 50e-9, end=13.5e-6)
 
 
 def test_ac_chain_figures(tmp_path):
@@ -299,17 +337,21 @@ def test_buffer_ac_missing_or_garbled_operating_point_fails(tmp_path):
     assert post.main(["post", "buffer_ac", str(tmp_path)]) == 1
 
 
-def range_change_run(tmp_path, tau_up, tau_down, edges=((2e-6, 1.8), (5e-6, 0.0))):
-    time = np.linspace(0, 8e-6, 16001)
+def range_change_run(tmp_path, tau_up, tau_down, edges=((2.7e-6, 1.8), (5.05e-6, 0.0)), writes_at=(0.1e-6, 0.3e-6),
+                     points=14801):
+    time = np.linspace(0, 7.4e-6, points)
     range_pin = np.zeros_like(time)
     for at, level in edges:
         range_pin[time >= at] = level
+    we = np.zeros_like(time)
+    for start in writes_at:
+        we[(time >= start) & (time < start + 40e-9)] = 1.8
     out = np.full_like(time, 0.3)
-    up = (time >= 2e-6) & (time < 5e-6)
-    out[up] = 0.075 + 0.225 * np.exp(-(time[up] - 2e-6) / tau_up)
-    down = time >= 5e-6
-    out[down] = 0.3 - 0.225 * np.exp(-(time[down] - 5e-6) / tau_down)
-    write_columns(tmp_path / "range_change.txt", time, out, range_pin, np.full_like(time, 1.8))
+    up = (time >= 2.7e-6) & (time < 5.05e-6)
+    out[up] = 0.075 + 0.225 * np.exp(-(time[up] - 2.7e-6) / tau_up)
+    down = time >= 5.05e-6
+    out[down] = 0.3 - 0.225 * np.exp(-(time[down] - 5.05e-6) / tau_down)
+    write_columns(tmp_path / "range_change.txt", time, out, range_pin, np.full_like(time, 1.8), we)
     return post.figures_range_change(tmp_path)
 
 
@@ -319,8 +361,26 @@ def test_range_change_takes_the_slower_direction_in_both_orders(tmp_path):
     assert slow_up["settle_down_ns"] == pytest.approx(10 * math.log(0.225 / 0.006), rel=0.05)
     slow_down = range_change_run(tmp_path, 10e-9, 40e-9)
     assert slow_down["settle_ns"] == pytest.approx(40 * math.log(0.225 / 0.006), rel=0.02)
+    assert slow_down["settle_up_ns"] == pytest.approx(10 * math.log(0.225 / 0.006), rel=0.05)
     assert slow_down["out_100_v"] == pytest.approx(0.3)
     assert slow_down["out_400_v"] == pytest.approx(0.075, abs=1e-4)
+
+
+def test_range_change_settles_between_coarse_points(tmp_path):
+    # 10 ns points: the band is crossed at 145.0 ns, and the next point after it lies at 150 ns
+    figures = range_change_run(tmp_path, 40e-9, 10e-9, points=741)
+    assert figures["settle_ns"] == pytest.approx(40 * math.log(0.225 / 0.006), abs=0.5)
+
+
+def test_range_change_levels_read_too_soon_after_a_write_fail(tmp_path):
+    # the last write at 0.5 us leaves 1.9 us before the 100 mA range's window
+    with pytest.raises(post.measure.MeasureError):
+        range_change_run(tmp_path, 10e-9, 10e-9, writes_at=(0.1e-6, 0.5e-6))
+    # a write after the range rises
+    with pytest.raises(post.measure.MeasureError):
+        range_change_run(tmp_path, 10e-9, 10e-9, writes_at=(0.1e-6, 3e-6))
+    with pytest.raises(post.measure.MeasureError):
+        range_change_run(tmp_path, 10e-9, 10e-9, writes_at=())
 
 
 def test_range_change_without_a_fall_fails(tmp_path):
