@@ -101,9 +101,9 @@ def settled_level(time, value, event, end):
 
 
 def resampled(time, value, step=0.1e-9):
-    """value on a uniform grid, straight between the simulator's points.
+    """value on a uniform 0.1 ns grid, interpolated linearly between the simulator's points.
 
-    A settling time read on this grid falls where the response crosses into its band, not on the
+    A settling time read on this grid ends where the response enters its band, not at the
     simulator's next point, which can lie a whole step later.
     """
     grid = np.arange(time[0], time[-1], step)
