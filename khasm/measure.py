@@ -156,6 +156,7 @@ def settling_time(time, value, t_step, start, final, tolerance=0.01, absolute=No
     """Time after t_step from which value stays within a band around final.
 
     The band is tolerance times the step's size, or the absolute band where one is given.
+    The entry into the band is interpolated between the last sample outside it and the next.
     """
     time = np.asarray(time, dtype=float)
     value = np.asarray(value, dtype=float)
@@ -172,7 +173,9 @@ def settling_time(time, value, t_step, start, final, tolerance=0.01, absolute=No
     last = outside[-1]
     if last == len(time) - 1:
         raise MeasureError("the response has not settled by the end of the run")
-    return time[last + 1] - t_step
+    edge = final + band if value[last] > final else final - band
+    fraction = (value[last] - edge) / (value[last] - value[last + 1])
+    return time[last] + fraction * (time[last + 1] - time[last]) - t_step
 
 
 def rise_time(time, value, level):

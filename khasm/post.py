@@ -100,16 +100,6 @@ def settled_level(time, value, event, end):
     return measure.mean_after(time[held], value[held], start)
 
 
-def resampled(time, value, step=0.1e-9):
-    """value on a uniform 0.1 ns grid, interpolated linearly between the simulator's points.
-
-    A settling time read on this grid ends where the response enters its band, not at the
-    simulator's next point, which can lie a whole step later.
-    """
-    grid = np.arange(time[0], time[-1], step)
-    return grid, np.interp(grid, time, value)
-
-
 def figures_step(folder):
     time, (out, vsh) = measure.read_wrdata(folder / "step.txt", 2)
     edges = pulse(time, vsh)
@@ -118,10 +108,8 @@ def figures_step(folder):
     low = settled_level(time, out, time[0], t_rise)
     high = settled_level(time, out, t_rise, t_fall)
     low_end = settled_level(time, out, t_fall, time[-1])
-    fine_time, fine_out = resampled(time, out)
-    fine_first = fine_time < t_fall
-    rise = measure.settling_time(fine_time[fine_first], fine_out[fine_first], t_rise, low, high)
-    fall = measure.settling_time(fine_time, fine_out, t_fall, high, low_end)
+    rise = measure.settling_time(time[first], out[first], t_rise, low, high)
+    fall = measure.settling_time(time, out, t_fall, high, low_end)
     overshoot = max(out[first].max() - high, low_end - out[time >= t_fall].min())
     return {
         "settle_ns": max(rise, fall) * 1e9,
@@ -215,8 +203,6 @@ def figures_function(folder):
     before = time < first_write
     reset_level = settled_level(time[before], out[before], load_on, first_write)
     band = 0.01 * FULL_SCALE
-    fine_time, fine_out = resampled(time, out)
-    fine_before = fine_time < first_write
     return {
         "error_pct_fs": (vout - ideal_out(vin, ofs_code, gain_code, span)) / FULL_SCALE * 100,
         "out_v": vout,
@@ -224,10 +210,9 @@ def figures_function(folder):
         "ofs_code": ofs_code,
         "gain_code": gain_code,
         "ramp_peak_v": out[ramp].max(),
-        "valid_us": measure.settling_time(fine_time[fine_before], fine_out[fine_before], supply_up, out[0],
-                                          reset_level, absolute=band) * 1e6,
-        "write_settle_ns": measure.settling_time(fine_time, fine_out, edge, reset_level, vout,
-                                                 absolute=band) * 1e9,
+        "valid_us": measure.settling_time(time[before], out[before], supply_up, out[0], reset_level,
+                                          absolute=band) * 1e6,
+        "write_settle_ns": measure.settling_time(time, out, edge, reset_level, vout, absolute=band) * 1e9,
     }
 
 
@@ -239,10 +224,9 @@ def figures_overload(folder):
         raise measure.MeasureError("the run ends less than 2 us after the overload")
     before = settled_level(time, out, time[0], t_start)
     during = (time > t_start) & (time < t_end)
-    fine_time, fine_out = resampled(time, out)
     return {
         "clip_v": out[during].max(),
-        "recovery_ns": measure.settling_time(fine_time, fine_out, t_end, out[edges[1]], before,
+        "recovery_ns": measure.settling_time(time, out, t_end, out[edges[1]], before,
                                              absolute=0.01 * FULL_SCALE) * 1e9,
     }
 
@@ -264,10 +248,9 @@ def figures_range_change(folder):
     low_range = settled_level(time, out, time[enabled[-1]], t_up)
     high_range = settled_level(time, out, t_up, t_down)
     low_again = settled_level(time, out, t_down, time[-1])
-    fine_time, fine_out = resampled(time, out)
-    held = fine_time < t_down
-    up = measure.settling_time(fine_time[held], fine_out[held], t_up, low_range, high_range, absolute=band)
-    down = measure.settling_time(fine_time, fine_out, t_down, high_range, low_again, absolute=band)
+    held = time < t_down
+    up = measure.settling_time(time[held], out[held], t_up, low_range, high_range, absolute=band)
+    down = measure.settling_time(time, out, t_down, high_range, low_again, absolute=band)
     return {
         "settle_ns": max(up, down) * 1e9,
         "settle_up_ns": up * 1e9,

@@ -89,6 +89,22 @@ def test_settling_of_an_exponential_in_both_directions(start, final):
     assert settle == pytest.approx(20e-9 * math.log(100), rel=0.01)
 
 
+@pytest.mark.parametrize("start, final", [(0.06, 0.54), (0.54, 0.06)])
+def test_settling_entry_read_between_coarse_samples(start, final):
+    # 10 ns samples: the band is entered at 184.2 ns, and the next sample after it lies at 190 ns
+    time = np.arange(0, 1e-6, 10e-9)
+    value = final + (start - final) * np.exp(-time / 40e-9)
+    settle = measure.settling_time(time, value, 0, start, final)
+    assert settle == pytest.approx(40e-9 * math.log(100), abs=0.5e-9)
+
+
+def test_settling_entry_from_above_onto_the_far_side_of_final():
+    time = np.array([0.0, 1.0, 2.0, 3.0])
+    value = np.array([1.0, 0.8, 0.495, 0.5])
+    # the upper edge of the band, 0.51, is crossed at 1 + 0.29 / 0.305
+    assert measure.settling_time(time, value, 0, 1.0, 0.5, absolute=0.01) == pytest.approx(1 + 0.29 / 0.305)
+
+
 def test_settling_that_never_settles_fails():
     time, value = exponential_step(5e-6, 0.06, 0.54)
     with pytest.raises(measure.MeasureError):
