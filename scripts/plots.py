@@ -13,7 +13,7 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from khasm import datasheet, measure  # noqa: E402
+from khasm import datasheet, measure, post  # noqa: E402
 
 RUNS = ROOT / "build" / "signoff" / "khasm" / "spec"
 CORNERS = ["tt", "slow_cold", "fast_hot", "slow_hot", "fast_cold"]
@@ -37,11 +37,12 @@ def response(axes):
 
 def step(axes):
     for corner in CORNERS:
-        time, (out, _) = measure.read_wrdata(RUNS / "step" / corner / "step.txt", 2)
+        time, (out, vsh) = measure.read_wrdata(RUNS / "step" / corner / "step.txt", 2)
+        rise = time[post.pulse(time, vsh)[0]]
         axes.plot(time * 1e6, out, label=corner, linewidth=0.8)
     axes.set_xlabel("time (us)")
     axes.set_ylabel("OUT (V)")
-    axes.set_xlim(2.95, 3.2)
+    axes.set_xlim((rise - 50e-9) * 1e6, (rise + 200e-9) * 1e6)
     axes.grid(True, linewidth=0.3)
     axes.legend(fontsize=6)
 
