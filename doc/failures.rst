@@ -51,10 +51,29 @@ matrix. The buffer that loads the bias block now drives that node.
 DC sweeps slow under the kit's compatibility mode
 -------------------------------------------------
 Under ngspice's HSPICE compatibility mode, which the kit's mismatch
-expressions need and sign-off uses, every point of a DC sweep of the loop
-falls back to gmin stepping. The first headroom bench took 6 minutes. It now
-sweeps the load at its two end points only and the OTA's held output in 20 mV
-steps, and takes 80 s.
+expressions need and sign-off uses, every point of a DC sweep starts afresh
+from the kit's initial junction guess instead of from the previous point. The
+first headroom bench took 6 minutes. The second swept the load at its two end
+points only and the OTA's held output in 20 mV steps, and still took about
+215 s on an idle core, nearly all of it in the held-output sweep. From the
+initial guess, plain Newton iteration failed for the held OTA above about
+1.07 V at tt and at every level at slow_cold, and each failure cost about 500
+iterations of gmin stepping. Raising itl1 or itl2, changing gminsteps or
+srcsteps, and bypass alone did not help, because Newton iteration was not
+converging at all.
+
+The headroom bench now reads the open OTA's gain from a 1 Hz ``.ac`` at each
+held level, with its output held through 1e12 H and the channel's supply,
+rail and load set to zero, so each level's operating point solves little more
+than the OTA. A nodeset on the OTA's folding, mirror and tail nodes lets
+Newton iteration converge directly at every level and corner. The levels are
+solved at reltol 1e-6, because the default left the gain 0.06 to 0.07 dB off
+(about 1 mV on an edge). A run takes 16 to 20 s. The 70 dB edges are now
+interpolated between the 20 mV grid points. On the old bench's sweep that
+moved the margins by up to 20 mV, and the new bench agrees with that
+interpolated reading within 1.8 mV at every corner in both ranges
+(``signoff sim signoff/khasm.toml headroom --at gain_code=31``, extracted
+core).
 
 Noise sweep short of 5 MHz
 --------------------------
@@ -428,3 +447,39 @@ Gate headroom and OTA gain in the 400 mA range
   three rows stay pending with these figures. The rows that they protect
   hold: trimmed offset within 0.48 mV and trimmed gain error within 0.18%
   over 30 samples at each corner, and the 5% loop gain is 39.3 dB or more.
+
+Sign-off's cost
+---------------
+
+Trapezoidal ringing in the range-change bench
+  At 5 ns steps the trapezoidal rule alternated sign from one step to the
+  next for about 60 ns after each edge of RANGE, and the bench read its
+  settling about 30 ns long: 96 ns at tt and 121 ns at fast_hot where runs
+  at 1 ns give 63 and 90 ns. The range-change figures quoted above and in
+  earlier datasheet tables carry that ringing. At 2 ns the bench agreed with
+  1 ns but cost twice as much as now. The bench runs with trtol=1 and a
+  20 ns largest step, which keeps the steps short at the edges, and reads
+  65.6 and 90.7 ns in 1,030 points.
+
+Coarser steps in the step, overload and function benches
+  The step bench at 5 ns rang by about 4 mV for 150 ns after each edge and
+  read its settling at 81 ns against 62 ns at 1 ns. At 2 ns its overshoot
+  read 4.28% FS against 4.86% FS, because the ring after the slew peaks for
+  about 3 ns. A 20 ns largest step with trtol=1 let the steps grow through
+  the end of the slew and read the overshoot at 4.11% FS. The overload bench
+  at 2 ns read the peak at the start of the overload 0.7 mV low. The function
+  bench at 20 ns moved power_up_valid by up to 37 ns. Every one of these
+  stays at its former step (1 ns, 1 ns and 10 ns); the benches are cheaper
+  because each level is now read over 0.3 us from 2 us after its event and
+  each run ends 2.35 us after its last event, with KLU as the linear solver.
+  Releasing the reset at 10.5 us instead of 12 us moved power_up_valid by 2
+  to 3 ns, because the new breakpoints shifted the step grid during the
+  power-up settling, so the release stays at 12 us.
+
+Settling read at the simulator's points
+  The settling figures were the time of the first point inside the band, so
+  they sat on the simulator's steps and were up to one step late (9.6 ns on
+  the function bench's 10 ns grid). The entry into the band is now
+  interpolated between the last point outside and the next, so the step
+  bench's 64 ns at tt reads 63.5 ns and power_up_valid at tt, 100% FS,
+  1.149 us reads 1.140 us on the same waveform.
