@@ -21,6 +21,9 @@ TRIM_CONDITIONS = {"temp": 27.0, "vdd": 1.8, "vrail": 1.3}
 # so the figures before trim come from the 30% and 80% points
 PRETRIM_LOW_PCT = 30
 
+# the fixture's range and code drivers, which take only their two logic levels
+SWITCHES = ("vrange",) + tuple(f"v{pin}{bit}" for pin in ("ofs", "gain") for bit in range(5))
+
 DECK = """Khasm trim bench
 .include {header}
 .include {netlist}
@@ -28,6 +31,8 @@ DECK = """Khasm trim bench
 .include {root}/spice/khasm_analog.spice
 .include {fixture}
 .param load_pct=10
+* klu, not sparse: an op takes about a third less time, and this deck runs no .noise
+.option klu
 
 vsupply vdd_src 0 {{vdd}}
 rsupply vdd_src vdd 0.1
@@ -52,17 +57,28 @@ class SpiceChannel:
         self.direction = direction
 
     def read(self, load_pct, ofs_code, gain_code):
-        session = self.session
-        session.command(f"alterparam range={trim.RANGES.index(self.span)}")
-        session.command(f"alterparam load_pct={self.direction * load_pct}")
-        session.command(f"alterparam ofs_code={ofs_code}")
-        session.command(f"alterparam gain_code={gain_code}")
-        session.command(f"alterparam vdd={self.conditions['vdd']}")
-        session.command(f"alterparam vrail={self.conditions['vrail']}")
-        session.command("reset")
-        session.command(f"option temp={self.conditions['temp']}")
-        session.command("op")
-        return session.value("v(out)")
+        settings = self.settings(load_pct, ofs_code, gain_code)
+        # Newton's method never reached one range, or one direction of the load, from the
+        # other's solution, so each is continued on its own
+        self.session.operating_point(settings, SWITCHES, family=(self.span.name, self.direction))
+        return self.session.value("v(out)")
+
+    def settings(self, load_pct, ofs_code, gain_code):
+        """The fixture's source values for one reading, as its parameters would set them."""
+        vdd = self.conditions["vdd"]
+        selected = trim.RANGES.index(self.span)
+        full_scale = 0.1 + 0.3 * selected
+        settings = {
+            "temp": self.conditions["temp"],
+            "vsupply": vdd,
+            "vrail": self.conditions["vrail"],
+            "ipa": self.direction * load_pct * full_scale / 100,
+            "vrange": vdd * selected,
+        }
+        for pin, code in (("ofs", ofs_code), ("gain", gain_code)):
+            for bit in range(5):
+                settings[f"v{pin}{bit}"] = vdd * (code >> bit & 1)
+        return settings
 
 
 def errors(low_pct, low, high, span=trim.RANGE_100MA):
