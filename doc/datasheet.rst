@@ -173,9 +173,9 @@ Power-up and overload figures are recorded without a limit.
 .. include:: design_rows.rst
 
 Three of these rows are not met: gate_headroom_low, gate_headroom_high and
-ota_gain. The OTA holds 70 dB of gain over an output span that ends 0.005 V
-above the full-scale pass gate at slow_cold and 0.119 V below the 5% pass
-gate at fast_hot, where its gain is 59.6 dB. The rows of the specification
+ota_gain. The OTA holds 70 dB of gain over an output span that ends 0.003 V
+above the full-scale pass gate at slow_cold and 0.105 V below the 5% pass
+gate at fast_hot, where its gain is 59.7 dB. The rows of the specification
 that these margins protect, the trimmed offset and gain error and the loop
 gain at 5% of full scale, are met at every corner. The three rows stay on
 the project's pending list, with five recorded attempts.
@@ -263,7 +263,7 @@ Curves
 
    OUT for a load step from 10 to 90 mA with 10 ns edges at the five corners
    (``step`` bench, extracted core). OUT overshoots by 4.4% to 6.4% of full
-   scale and settles to 1% within 77 ns.
+   scale and settles to 1% within 76 ns.
 
 .. figure:: trim.png
 

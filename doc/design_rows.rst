@@ -85,17 +85,17 @@
      - schematic
    * - pass gate above the OTA's 70 dB span, full scale
      - GAIN 31
-     - -0.005456 (slow_cold)
-     - 0.3483
-     - 0.6745 (fast_hot)
+     - -0.002574 (slow_cold)
+     - 0.3666
+     - 0.6951 (fast_hot)
      - V
      - 0.1 min
      - extracted core
    * - OTA's 70 dB span above the pass gate, 5% FS
      - GAIN 31
-     - -0.1185 (fast_hot)
-     - 0.4365
-     - 0.8597 (slow_cold)
+     - -0.1046 (fast_hot)
+     - 0.4558
+     - 0.8668 (slow_cold)
      - V
      - 0.1 min
      - extracted core
@@ -261,25 +261,25 @@
      - extracted core
    * - OUT valid after VDD reaches 1.71 V
      - 5% FS
-     - 0.9829 (fast_hot)
-     - 1.242
-     - 1.396 (slow_hot)
+     - 0.9763 (fast_hot)
+     - 1.241
+     - 1.391 (slow_hot)
      - us
      - reported
      - extracted core
    * - OUT valid after VDD reaches 1.71 V
      - 50% FS
-     - 0.8681 (fast_hot)
-     - 1.148
-     - 1.252 (slow_hot)
+     - 0.8601 (fast_hot)
+     - 1.144
+     - 1.245 (slow_hot)
      - us
      - reported
      - extracted core
    * - OUT valid after VDD reaches 1.71 V
      - 100% FS
-     - 0.8647 (fast_hot)
-     - 1.149
-     - 1.278 (fast_cold)
+     - 0.8554 (fast_hot)
+     - 1.14
+     - 1.273 (fast_cold)
      - us
      - reported
      - extracted core
@@ -301,17 +301,17 @@
      - extracted core
    * - recovery to 1% FS after an overload
      - 150 mA
-     - 39 (fast_cold)
-     - 50
-     - 62 (slow_hot)
+     - 38.12 (fast_cold)
+     - 49.07
+     - 61.99 (slow_hot)
      - ns
      - reported
      - extracted core
    * - recovery to 1% FS after an overload
      - 250 mA
-     - 80.05 (slow_cold)
-     - 132.1
-     - 185.1 (fast_hot)
+     - 79.19 (slow_cold)
+     - 131.7
+     - 184.9 (fast_hot)
      - ns
      - reported
      - extracted core

@@ -29,9 +29,9 @@
      - extracted core
    * - settling to 1%, 10% to 90% FS step
      - 
-     - 54.8 (fast_cold)
-     - 64
-     - 76 (fast_hot)
+     - 54.7 (fast_cold)
+     - 63.47
+     - 75.2 (fast_hot)
      - ns
      - 250 max
      - extracted core
@@ -141,25 +141,25 @@
      - extracted core
    * - output error from power-up, codes written
      - 5% FS
-     - -0.5469 (fast_cold)
-     - 0.01946
-     - 0.2977 (slow_hot)
+     - -0.5468 (fast_cold)
+     - 0.0194
+     - 0.2972 (slow_cold)
      - % FS
      - +/-3
      - extracted core
    * - output error from power-up, codes written
      - 50% FS
-     - -0.6319 (fast_cold)
-     - -0.09118
-     - 0.2045 (slow_hot)
+     - -0.6318 (fast_cold)
+     - -0.09123
+     - 0.203 (slow_hot)
      - % FS
      - +/-3
      - extracted core
    * - output error from power-up, codes written
      - 100% FS
-     - -0.7345 (fast_hot)
-     - -0.1784
-     - 0.1476 (slow_hot)
+     - -0.7353 (fast_hot)
+     - -0.1785
+     - 0.1462 (slow_hot)
      - % FS
      - +/-3
      - extracted core

@@ -483,3 +483,26 @@ Settling read at the simulator's points
   interpolated between the last point outside and the next, so the step
   bench's 64 ns at tt reads 63.5 ns and power_up_valid at tt, 100% FS,
   1.149 us reads 1.140 us on the same waveform.
+
+Trim readings solved from nothing
+  Each trim reading set its codes, load and conditions with alterparam and
+  reset, and its ``op`` took 1,100 to 1,340 Newton iterations of gmin
+  stepping, about 1.4 s on an idle core, because under the HSPICE
+  compatibility mode an operating point never starts from the last
+  solution. A ``dc`` sweep does not carry it either, even of a dummy source.
+  The readings now change the fixture's sources with ``alter`` and write the
+  last solution into each transistor's initial conditions, from which the
+  next ``op`` starts Newton iteration. A step of load, supply or temperature
+  converges from there, halved up to twice where needed, in 0.03 to 0.05 s.
+  A change of offset or gain code, of range, or any change while OUT is
+  clipped does not converge from the held solution, even in small steps of
+  the pin voltages or with itl1 at 1000, because the iterations run away in
+  the buffer. Those readings are solved by gmin stepping from nothing, as
+  before. Source stepping would save 0.3 s each but moved the figures by up
+  to 0.0009 mV and 0.0004%, and ``option bypass=1`` gave a wrong operating
+  point (OUT at 1.01 V instead of 0.043 V), so neither is used. A sample of
+  the trim bench now takes 0.29 of its former time, with the same codes and
+  the same figures within 2e-6 mV and 3e-6% on three samples at tt and
+  three at slow_cold. trim_swapped takes 0.47 of its former time, short of a
+  third, because its reversed-load readings sit at the output floor and each
+  of its code changes needs an operating point from nothing.

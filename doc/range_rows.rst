@@ -29,9 +29,9 @@
      - extracted core
    * - settling to 1%, 40 to 360 mA step
      - 
-     - 53.88 (slow_cold)
-     - 68.12
-     - 85.07 (slow_hot)
+     - 53.48 (slow_cold)
+     - 67.82
+     - 84.84 (fast_hot)
      - ns
      - 250 max
      - extracted core
@@ -213,25 +213,25 @@
      - extracted core
    * - output error from power-up, codes written
      - 5% FS
-     - -0.1366 (slow_cold)
-     - 0.0383
-     - 0.2114 (fast_hot)
+     - -0.1367 (slow_cold)
+     - 0.03832
+     - 0.2117 (fast_hot)
      - % FS
      - +/-3
      - extracted core
    * - output error from power-up, codes written
      - 50% FS
-     - -0.2096 (slow_cold)
-     - -0.03781
-     - 0.0627 (fast_hot)
+     - -0.2097 (slow_cold)
+     - -0.03778
+     - 0.06316 (fast_hot)
      - % FS
      - +/-3
      - extracted core
    * - output error from power-up, codes written
      - 100% FS
-     - -0.2758 (slow_cold)
-     - -0.08318
-     - -0.004564 (fast_hot)
+     - -0.2759 (slow_cold)
+     - -0.08315
+     - -0.004093 (fast_hot)
      - % FS
      - +/-3
      - extracted core
@@ -261,17 +261,17 @@
      - extracted core
    * - pass gate above the OTA's 70 dB span, full scale
      - GAIN 31
-     - -0.07308 (slow_cold)
-     - 0.2819
-     - 0.6067 (fast_hot)
+     - -0.07038 (slow_cold)
+     - 0.3001
+     - 0.6271 (fast_hot)
      - V
      - 0.1 min
      - extracted core
    * - OTA's 70 dB span above the pass gate, 5% FS
      - GAIN 31
-     - -0.1451 (fast_hot)
-     - 0.4115
-     - 0.8374 (slow_cold)
+     - -0.1313 (fast_hot)
+     - 0.4308
+     - 0.8444 (slow_cold)
      - V
      - 0.1 min
      - extracted core
@@ -293,9 +293,9 @@
      - extracted core
    * - OUT settled to 1% FS after RANGE changes, 50 mA
      - 
-     - 79.64 (fast_cold)
-     - 96.15
-     - 123.2 (slow_hot)
+     - 48.94 (slow_cold)
+     - 65.51
+     - 90.59 (fast_hot)
      - ns
      - 250 max
      - extracted core

@@ -82,7 +82,7 @@ taken over corners and samples, and the typical value is the median at tt.
 | --- | --- | --- | --- | --- | --- | --- | --- |
 | -3 dB bandwidth | 5% FS | 6.997 (fast_hot) | 9.19 | 11.8 (fast_cold) | MHz | 4 min | extracted core |
 | -3 dB bandwidth | 100% FS | 14.25 (slow_hot) | 18.08 | 24.78 (fast_cold) | MHz | 4 min | extracted core |
-| settling to 1%, 10% to 90% FS step |  | 54.8 (fast_cold) | 64 | 76 (fast_hot) | ns | 250 max | extracted core |
+| settling to 1%, 10% to 90% FS step |  | 54.7 (fast_cold) | 63.47 | 75.2 (fast_hot) | ns | 250 max | extracted core |
 | input offset after trim |  | -0.4279 (fast_cold) | -0.06551 | 0.2748 (fast_hot) | mV | +/-1.5 | extracted core |
 | gain error after trim |  | -0.2724 (fast_hot) | -0.00932 | 0.1795 (fast_cold) | % | +/-1 | extracted core |
 | input offset before trim |  | -4.226 (slow_cold) | 1.091 | 3.663 (slow_hot) | mV | reported | extracted core |
@@ -96,9 +96,9 @@ taken over corners and samples, and the typical value is the median at tt.
 | input noise, 1 kHz to 5 MHz | 100% FS |  | 53.51 |  | uV rms | 60 max (stretch) | extracted core |
 | rail ripple rejection at 1 MHz | 5% FS |  | 58.51 |  | dB | 40 min (stretch) | extracted core |
 | rail ripple rejection at 1 MHz | 100% FS |  | 58.85 |  | dB | 40 min (stretch) | extracted core |
-| output error from power-up, codes written | 5% FS | -0.5469 (fast_cold) | 0.01946 | 0.2977 (slow_hot) | % FS | +/-3 | extracted core |
-| output error from power-up, codes written | 50% FS | -0.6319 (fast_cold) | -0.09118 | 0.2045 (slow_hot) | % FS | +/-3 | extracted core |
-| output error from power-up, codes written | 100% FS | -0.7345 (fast_hot) | -0.1784 | 0.1476 (slow_hot) | % FS | +/-3 | extracted core |
+| output error from power-up, codes written | 5% FS | -0.5468 (fast_cold) | 0.0194 | 0.2972 (slow_cold) | % FS | +/-3 | extracted core |
+| output error from power-up, codes written | 50% FS | -0.6318 (fast_cold) | -0.09123 | 0.203 (slow_hot) | % FS | +/-3 | extracted core |
+| output error from power-up, codes written | 100% FS | -0.7353 (fast_hot) | -0.1785 | 0.1462 (slow_hot) | % FS | +/-3 | extracted core |
 | bias start-up, current over final | ramp 1 us | 1 (slow_hot) | 1 | 1 (fast_hot) |  | 0.95 to 1.05 | schematic |
 | bias start-up, current over final | ramp 1000 us | 1 (fast_cold) | 1 | 1 (tt) |  | 0.95 to 1.05 | schematic |
 | model against transistors, trimmed transfer |  |  | 0.01584 |  | % FS | 0.3 max | model and extracted core |
@@ -122,8 +122,8 @@ Rows of the design's own and the logic, from the same run:
 | sense-loop phase margin, 5% FS, OFS 0, 31 | 5% FS, OFS 0 | 78.9 (fast_cold) | 80.37 | 83.57 (fast_hot) | deg | 50 min | extracted core |
 | sense-loop phase margin, 5% FS, OFS 0, 31 | 5% FS, OFS 31 | 67.4 (fast_cold) | 70.87 | 74.43 (fast_hot) | deg | 50 min | extracted core |
 | bias-loop phase margin |  | 84.58 (fast_cold) | 85.17 | 85.64 (slow_hot) | deg | 50 min | schematic |
-| pass gate above the OTA's 70 dB span, full scale | GAIN 31 | -0.005456 (slow_cold) | 0.3483 | 0.6745 (fast_hot) | V | 0.1 min | extracted core |
-| OTA's 70 dB span above the pass gate, 5% FS | GAIN 31 | -0.1185 (fast_hot) | 0.4365 | 0.8597 (slow_cold) | V | 0.1 min | extracted core |
+| pass gate above the OTA's 70 dB span, full scale | GAIN 31 | -0.002574 (slow_cold) | 0.3666 | 0.6951 (fast_hot) | V | 0.1 min | extracted core |
+| OTA's 70 dB span above the pass gate, 5% FS | GAIN 31 | -0.1046 (fast_hot) | 0.4558 | 0.8668 (slow_cold) | V | 0.1 min | extracted core |
 | OTA gain at the corner's gate voltage | 5% FS | 59.67 (fast_hot) | 76.53 | 77.99 (fast_cold) | dB | 70 min | extracted core |
 | OTA gain at the corner's gate voltage | 100% FS | 69.68 (slow_cold) | 76.24 | 77.96 (fast_cold) | dB | 70 min | extracted core |
 | drop across the pass device, full scale | GAIN 31 | 0.1497 (slow_cold) | 0.2284 | 0.2468 (slow_hot) | V | 0.1 min | extracted core |
@@ -144,13 +144,13 @@ Rows of the design's own and the logic, from the same run:
 | OUT's peak during the supply ramp | 5% FS | 0.351 (fast_hot) | 0.9811 | 1.219 (slow_cold) | V | reported | extracted core |
 | OUT's peak during the supply ramp | 50% FS | 0.351 (fast_hot) | 0.9811 | 1.219 (slow_cold) | V | reported | extracted core |
 | OUT's peak during the supply ramp | 100% FS | 0.351 (fast_hot) | 0.9811 | 1.219 (slow_cold) | V | reported | extracted core |
-| OUT valid after VDD reaches 1.71 V | 5% FS | 0.9829 (fast_hot) | 1.242 | 1.396 (slow_hot) | us | reported | extracted core |
-| OUT valid after VDD reaches 1.71 V | 50% FS | 0.8681 (fast_hot) | 1.148 | 1.252 (slow_hot) | us | reported | extracted core |
-| OUT valid after VDD reaches 1.71 V | 100% FS | 0.8647 (fast_hot) | 1.149 | 1.278 (fast_cold) | us | reported | extracted core |
+| OUT valid after VDD reaches 1.71 V | 5% FS | 0.9763 (fast_hot) | 1.241 | 1.391 (slow_hot) | us | reported | extracted core |
+| OUT valid after VDD reaches 1.71 V | 50% FS | 0.8601 (fast_hot) | 1.144 | 1.245 (slow_hot) | us | reported | extracted core |
+| OUT valid after VDD reaches 1.71 V | 100% FS | 0.8554 (fast_hot) | 1.14 | 1.273 (fast_cold) | us | reported | extracted core |
 | OUT's peak during an overload | 150 mA | 0.8948 (slow_cold) | 0.9349 | 0.9533 (fast_hot) | V | reported | extracted core |
 | OUT's peak during an overload | 250 mA | 0.9269 (slow_cold) | 1.12 | 1.269 (fast_cold) | V | reported | extracted core |
-| recovery to 1% FS after an overload | 150 mA | 39 (fast_cold) | 50 | 62 (slow_hot) | ns | reported | extracted core |
-| recovery to 1% FS after an overload | 250 mA | 80.05 (slow_cold) | 132.1 | 185.1 (fast_hot) | ns | reported | extracted core |
+| recovery to 1% FS after an overload | 150 mA | 38.12 (fast_cold) | 49.07 | 61.99 (slow_hot) | ns | reported | extracted core |
+| recovery to 1% FS after an overload | 250 mA | 79.19 (slow_cold) | 131.7 | 184.9 (fast_hot) | ns | reported | extracted core |
 | rail current with VDD at 0 V |  | 0.7406 (tt) | 0.7406 | 1.11 (fast_hot) | mA | reported | extracted core |
 | VDD lifted by the rail with VDD open |  | 0.6592 (tt) | 0.6592 | 0.9256 (fast_hot) | V | reported | extracted core |
 
@@ -165,7 +165,7 @@ taken in that range's own full scale:
 | --- | --- | --- | --- | --- | --- | --- | --- |
 | -3 dB bandwidth | 5% FS | 5.58 (fast_hot) | 7.429 | 9.871 (slow_cold) | MHz | 4 min | extracted core |
 | -3 dB bandwidth | 100% FS | 12.42 (slow_hot) | 15.81 | 21.05 (fast_cold) | MHz | 4 min | extracted core |
-| settling to 1%, 40 to 360 mA step |  | 53.88 (slow_cold) | 68.12 | 85.07 (slow_hot) | ns | 250 max | extracted core |
+| settling to 1%, 40 to 360 mA step |  | 53.48 (slow_cold) | 67.82 | 84.84 (fast_hot) | ns | 250 max | extracted core |
 | input offset after trim |  | -0.4794 (fast_cold) | 0.01121 | 0.2481 (fast_hot) | mV | +/-1.5 | extracted core |
 | gain error after trim |  | -0.1769 (slow_cold) | 0.01982 | 0.1721 (fast_cold) | % | +/-1 | extracted core |
 | input offset before trim |  | -4.064 (fast_cold) | 1.162 | 3.695 (slow_hot) | mV | reported | extracted core |
@@ -188,17 +188,17 @@ taken in that range's own full scale:
 | input noise, 1 kHz to 5 MHz | 100% FS |  | 57.48 |  | uV rms | 60 max (stretch) | extracted core |
 | rail ripple rejection at 1 MHz | 5% FS |  | 59.45 |  | dB | 40 min (stretch) | extracted core |
 | rail ripple rejection at 1 MHz | 100% FS |  | 56.95 |  | dB | 40 min (stretch) | extracted core |
-| output error from power-up, codes written | 5% FS | -0.1366 (slow_cold) | 0.0383 | 0.2114 (fast_hot) | % FS | +/-3 | extracted core |
-| output error from power-up, codes written | 50% FS | -0.2096 (slow_cold) | -0.03781 | 0.0627 (fast_hot) | % FS | +/-3 | extracted core |
-| output error from power-up, codes written | 100% FS | -0.2758 (slow_cold) | -0.08318 | -0.004564 (fast_hot) | % FS | +/-3 | extracted core |
+| output error from power-up, codes written | 5% FS | -0.1367 (slow_cold) | 0.03832 | 0.2117 (fast_hot) | % FS | +/-3 | extracted core |
+| output error from power-up, codes written | 50% FS | -0.2097 (slow_cold) | -0.03778 | 0.06316 (fast_hot) | % FS | +/-3 | extracted core |
+| output error from power-up, codes written | 100% FS | -0.2759 (slow_cold) | -0.08315 | -0.004093 (fast_hot) | % FS | +/-3 | extracted core |
 | drop across the pass device, full scale | GAIN 31 | 0.1101 (slow_cold) | 0.2288 | 0.2478 (slow_hot) | V | 0.1 min | extracted core |
 | drop across the output cascode, full scale | GAIN 31 | 0.2634 (slow_cold) | 0.344 | 0.5411 (fast_hot) | V | 0.1 min | extracted core |
 | D for the I0 sink, 5% FS, -1.0 mV | GAIN 31 | 0.71 (slow_cold) | 0.8211 | 1.033 (fast_cold) | V | 0.3 min | extracted core |
-| pass gate above the OTA's 70 dB span, full scale | GAIN 31 | -0.07308 (slow_cold) | 0.2819 | 0.6067 (fast_hot) | V | 0.1 min | extracted core |
-| OTA's 70 dB span above the pass gate, 5% FS | GAIN 31 | -0.1451 (fast_hot) | 0.4115 | 0.8374 (slow_cold) | V | 0.1 min | extracted core |
+| pass gate above the OTA's 70 dB span, full scale | GAIN 31 | -0.07038 (slow_cold) | 0.3001 | 0.6271 (fast_hot) | V | 0.1 min | extracted core |
+| OTA's 70 dB span above the pass gate, 5% FS | GAIN 31 | -0.1313 (fast_hot) | 0.4308 | 0.8444 (slow_cold) | V | 0.1 min | extracted core |
 | OTA gain at the corner's gate voltage | 5% FS | 54.12 (fast_hot) | 76.52 | 77.95 (fast_cold) | dB | 70 min | extracted core |
 | OTA gain at the corner's gate voltage | 100% FS | 59.09 (slow_cold) | 75.75 | 77.68 (fast_cold) | dB | 70 min | extracted core |
-| OUT settled to 1% FS after RANGE changes, 50 mA |  | 79.64 (fast_cold) | 96.15 | 123.2 (slow_hot) | ns | 250 max | extracted core |
+| OUT settled to 1% FS after RANGE changes, 50 mA |  | 48.94 (slow_cold) | 65.51 | 90.59 (fast_hot) | ns | 250 max | extracted core |
 
 <!-- end of the 400 mA range -->
 
@@ -263,6 +263,39 @@ them, and the datasheet's curves and table from the last sign-off run
     make model_records
     make trim_yield linearity
     make plots datasheet
+
+## Sign-off's cost
+
+`bash .ci/run` took 14 min 0 s on 8 cores in a fresh clone of main at
+87a0ac4 with an empty HOME. In that run `make signoff` took 744 s of wall
+clock and 4,597 s of user and 247 s of system time, 81 CPU-minutes in all,
+which CI prints after the verdicts. The longest run was the model bench at
+slow_cold (64 s) and the longest single deck range_change at fast_cold
+(60 s). The time of each bench below is the sum, over its run folders in
+build/signoff/khasm/spec, of the time from a folder's first file to its last.
+
+| bench | runs | seconds, all runs | longest run (s) |
+| --- | --- | --- | --- |
+| function | 30 | 1,163 | 46 |
+| trim | 150 | 1,112 | 14 |
+| overload | 10 | 396 | 44 |
+| loop | 70 | 282 | 6 |
+| model | 5 | 261 | 64 |
+| step | 10 | 235 | 27 |
+| trim_swapped | 30 | 233 | 11 |
+| range_change | 5 | 222 | 60 |
+| headroom | 10 | 126 | 15 |
+| all others | 89 | 290 | 58 (flow) |
+
+The planted faults' reruns took 148 s of wall clock on top. Three choices
+keep the benches cheap. The headroom bench reads the open OTA's gain from a
+1 Hz `.ac` at each held output level, started from a nodeset, instead of a
+DC sweep that needs gmin stepping at every point. A trim reading changes
+the fixture's sources with `alter` and starts Newton iteration from the last
+solution, held as the transistors' initial conditions, because under the
+kit's compatibility mode `op` starts afresh. The transient benches read
+each level over 0.3 us from 2 us after its event and end 2.35 us after their
+last event, at the step that their edges need.
 
 ## Contents
 
