@@ -1,7 +1,8 @@
-khasm bias start-up from a supply ramp
+khasm bias start-up from a supply ramp and after a brief loss of supply
 
-* supply ramp, 10 ohm source
-vramp ramp 0 dc {vdd} pwl(0 0 {ramp_us*1u} {vdd})
+* supply ramp, 100 us on, down in 1 us, 20 us at 0 V, back in 1 us; 10 ohm source
+.param t_on={ramp_us*1u} t_down={t_on+100u} t_back={t_down+21u}
+vramp ramp 0 dc {vdd} pwl(0 0 {t_on} {vdd} {t_down} {vdd} {t_down+1u} 0 {t_back} 0 {t_back+1u} {vdd})
 rsupply ramp vdd 10
 
 xbias vdd 0 ib_ota ib_buf nb ib_dacn khasm_bias
@@ -27,23 +28,32 @@ rramp_time ramp_time 0 1meg
 
 * intended state for the reference operating point; the transient starts
 * from 0 v, where the nodeset is released
-.nodeset v(xbias.ng)=0.5 v(xbias.pg)=0.55 v(xbias.su)={vdd} v(xbias.sub)=0
+.nodeset v(xbias.ng)=0.5 v(xbias.pg)=0.55 v(xbias.st)={vdd}
 
 .control
 set num_threads=1
 op
 let target = i(vsense)
-let tstop = (v(ramp_time) + 100) * 1u
-let tstep = tstop / 2000
-let tfrom = tstop - 5u
+let t_on = v(ramp_time) * 1u
+let t_back = t_on + 122u
+let tstop = t_back + 10u
+let tstep = tstop / 4000
+let t_start = t_on + 95u
+let t_stop = t_on + 100u
+let t_restart = t_back + 5u
 set target = $&target
 set tstop = $&tstop
 set tstep = $&tstep
-set tfrom = $&tfrom
+set t_start = $&t_start
+set t_stop = $&t_stop
+set t_restart = $&t_restart
 tran $tstep $tstop
-meas tran settled avg i(vsense) from=$tfrom to=$tstop
+meas tran settled avg i(vsense) from=$t_start to=$t_stop
+meas tran resettled avg i(vsense) from=$t_restart to=$tstop
 let start_ratio = settled / $target
+let restart_ratio = resettled / $target
 echo "start_ratio = $&start_ratio"
+echo "restart_ratio = $&restart_ratio"
 .endc
 
 .end

@@ -118,6 +118,49 @@ The line is now driven by four source units as diode, fed with 4 uA by a 4:1
 copy in khasm_bias, and the output is valid 1.24 us after VDD reaches 1.71 V
 (same bench).
 
+Bias start-up at ff, 85 C, 1.71 V with the passives low
+--------------------------------------------------------
+The first start-up was a latch set by a 5 by 5 um MIM capacitor that coupled
+the supply ramp onto its set node, whose pull-down was the 128 um NMOS that
+senses NG. On a 1 ms ramp at ff, 85 C, 1.71 V with resistors and capacitors
+low and the rail at 1.5 V, the capacitor passed about 0.1 nA, the NMOS's
+leakage won, and the latch settled as if the reference ran. The bias current
+read 2.6e-5 of its intended value 100 us after the ramp, and 2 of 6 mismatch
+samples missed there. The latch was not re-armed by a brief loss of supply
+either: 5 to 10 us after VDD returned in 1 us from 20 us at 0 V the bias
+current was 0.03 to 0.29 of its value at the five corners, and OUT was valid
+only 11.1 to 13.4 us after VDD reached 1.71 V (``signoff sim
+signoff/khasm.toml startup dropout`` on the latch, rows
+startup_fast_hot_passives_low, restart and power_return_valid). The startup
+bench now runs that crossing and a return from 20 us at 0 V, and the dropout
+bench reads OUT after the return on khasm_analog.
+
+The start-up now senses the reference's own current. Attempts:
+
+1. A 128 um NMOS copy of MN1 against a weak PMOS pull-up, driving an injector
+   into PG. The 1 us and 1 ms ramps started at the five corners and the
+   crossing, but after 20 us at 0 V NG still held 0.35 V of charge while the
+   core carried nothing, so the sense saw a running core. The bias current
+   was 0.30 of its value 5 to 10 us after the return at slow_hot (startup
+   bench).
+2. A PMOS copy of the core current from PG against a weak NMOS pull-down,
+   with a PMOS injector into NG. PG slewed through its 5 pF for about 1.5 us,
+   and OUT was valid 4.95 us after the return (dropout bench at tt).
+3. The same sense driving an NMOS injector on PG through an inverter. The
+   core ran 0.25 us after the return, but the injection stopped before the
+   Vgs-copy branch was up, and C3 (1.8 pF) charged from MP3's 0.5 uA, so OUT
+   was valid 3.85 us after the return (dropout bench at tt).
+4. A PMOS copy of the Vgs-copy branch (gate PC) in series with the core's
+   copy, so the injection lasts until both branches carry current. This is
+   the design. Ramps from 0.1 us to 3 ms start, ten rates at each of the
+   five corners and eleven at the crossing, there over 6 mismatch samples as
+   well (``signoff sim signoff/khasm.toml startup --at
+   ramp_us=...``, schematic of khasm_bias), and OUT is valid 1.43 to 2.18 us
+   after a return at the corners and 1.72 us at the crossing (``dropout``
+   bench, extracted core). The reference's operating point, the bias loop's
+   margin and the noise are unchanged, and the weak pull-down adds 0.9 uA of
+   supply current.
+
 Power-up rows with no load point
 --------------------------------
 The first run of rows power_up_peak and power_up_valid gave no value at any

@@ -65,6 +65,8 @@ DESIGN_LINES = [
     ("logic_route", "register routing violations", "routed gates"),
     ("power_up_peak", "OUT's peak during the supply ramp", EXTRACTED),
     ("power_up_valid", "OUT valid after VDD reaches 1.71 V", EXTRACTED),
+    ("restart", "bias current after 20 us at 0 V, over final", SCHEMATIC),
+    ("power_return_valid", "OUT valid after 20 us at 0 V", EXTRACTED),
     ("overload_clip", "OUT's peak during an overload", EXTRACTED),
     ("overload_recovery", "recovery to 1% FS after an overload", EXTRACTED),
     ("rail_current_unpowered", "rail current with VDD at 0 V", EXTRACTED),

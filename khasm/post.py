@@ -260,6 +260,26 @@ def figures_range_change(folder):
     }
 
 
+def figures_dropout(folder):
+    time, (out, vdd) = measure.read_wrdata(folder / "dropout.txt", 2)
+    supply = vdd[0]
+    falling = np.nonzero(vdd < supply - 0.005)[0]
+    if len(falling) == 0:
+        raise measure.MeasureError("the supply does not fall from its level")
+    t_down = time[falling[0] - 1]
+    lowest = np.argmin(vdd)
+    if vdd[lowest] > 0.1:
+        raise measure.MeasureError(f"the supply falls only to {vdd[lowest]:.3g} V")
+    # a 1.71 V corner's supply sits a few mV short of 1.71 V behind its source resistance
+    t_back = measure.rise_time(time[lowest:], vdd[lowest:], min(VDD_MIN, supply - 0.005))
+    before = settled_level(time, out, time[0], t_down)
+    return {
+        "valid_us": measure.settling_time(time, out, t_back, out[lowest], before,
+                                          absolute=0.01 * FULL_SCALE) * 1e6,
+        "out_before_v": before,
+    }
+
+
 def ota_swing(level, gain, floor_db):
     """Output span over which the open ota's gain stays above floor_db."""
     gain = np.abs(np.asarray(gain))
@@ -314,6 +334,7 @@ BENCHES = {
     "function": figures_function,
     "overload": figures_overload,
     "range_change": figures_range_change,
+    "dropout": figures_dropout,
 }
 
 

@@ -10,7 +10,7 @@ C {opin.sym} -500 -320 0 0 {name=p3 lab=IB_OTA}
 C {opin.sym} -500 -280 0 0 {name=p4 lab=IB_BUF}
 C {opin.sym} -500 -240 0 0 {name=p5 lab=IB_DACP}
 C {opin.sym} -500 -200 0 0 {name=p6 lab=IB_DACN}
-T {khasm_bias, weak-inversion beta multiplier with latched start-up and a ptat plus ctat dac reference} -560 -500 0 0 0.3 0.3 {}
+T {khasm_bias, weak-inversion beta multiplier with current-sensing start-up and a ptat plus ctat dac reference} -560 -500 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MP1 L=8 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=VDD}
 C {lab_pin.sym} 20 30 0 1 {name=l2 lab=NG}
@@ -41,55 +41,60 @@ C {lab_pin.sym} 420 550 0 1 {name=l18 lab=VSS}
 C {lab_pin.sym} 400 520 0 0 {name=l19 lab=VSS}
 T {74 kohm, 1 ua at 27 c} 360 570 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 840 260 0 0 {name=MS1 L=4 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 860 230 0 1 {name=l20 lab=PG}
-C {lab_pin.sym} 860 290 0 1 {name=l21 lab=VSS}
-C {lab_pin.sym} 860 260 0 1 {name=l22 lab=VSS}
-C {lab_pin.sym} 820 260 0 0 {name=l23 lab=SUB}
-T {weak injector, pulls pg low while armed} 780 310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1260 260 0 0 {name=MS2 L=4 W=128 nf=8 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1280 230 0 1 {name=l24 lab=SUB}
-C {lab_pin.sym} 1280 290 0 1 {name=l25 lab=VSS}
-C {lab_pin.sym} 1280 260 0 1 {name=l26 lab=VSS}
-C {lab_pin.sym} 1240 260 0 0 {name=l27 lab=NG}
-T {8 fingers of mn1, trips once the core runs} 1200 310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 840 0 0 0 {name=MS3 L=16 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 860 -30 0 1 {name=l28 lab=VDD}
-C {lab_pin.sym} 860 30 0 1 {name=l29 lab=SX}
-C {lab_pin.sym} 860 0 0 1 {name=l30 lab=VDD}
-C {lab_pin.sym} 820 0 0 0 {name=l31 lab=SUB}
-T {l 32 with ms7, loses the power-up race} 780 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 840 520 0 0 {name=MS7 L=16 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 860 490 0 1 {name=l32 lab=SX}
-C {lab_pin.sym} 860 550 0 1 {name=l33 lab=SU}
-C {lab_pin.sym} 860 520 0 1 {name=l34 lab=VDD}
-C {lab_pin.sym} 820 520 0 0 {name=l35 lab=SUB}
-T {in series with ms3} 780 570 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1680 260 0 0 {name=MS4 L=0.5 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1700 230 0 1 {name=l36 lab=SU}
-C {lab_pin.sym} 1700 290 0 1 {name=l37 lab=VSS}
-C {lab_pin.sym} 1700 260 0 1 {name=l38 lab=VSS}
-C {lab_pin.sym} 1660 260 0 0 {name=l39 lab=SUB}
-T {holds su low while armed} 1620 310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1260 0 0 0 {name=MS5 L=4 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1280 -30 0 1 {name=l40 lab=VDD}
-C {lab_pin.sym} 1280 30 0 1 {name=l41 lab=SUB}
-C {lab_pin.sym} 1280 0 0 1 {name=l42 lab=VDD}
-C {lab_pin.sym} 1240 0 0 0 {name=l43 lab=SU}
-T {arms sub at power-up, loses to ms2} 1200 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1680 0 0 0 {name=MS6 L=0.5 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1700 -30 0 1 {name=l44 lab=SUB}
-C {lab_pin.sym} 1700 30 0 1 {name=l45 lab=VSS}
-C {lab_pin.sym} 1700 0 0 1 {name=l46 lab=VSS}
-C {lab_pin.sym} 1660 0 0 0 {name=l47 lab=SU}
-T {holds sub low once tripped} 1620 50 0 0 0.2 0.2 {}
+C {lab_pin.sym} 860 230 0 1 {name=lms1t lab=PG}
+C {lab_pin.sym} 860 290 0 1 {name=lms1u lab=VSS}
+C {lab_pin.sym} 860 260 0 1 {name=lms1b lab=VSS}
+C {lab_pin.sym} 820 260 0 0 {name=lms1g lab=KICK}
+T {injector, pulls pg low while the core is off} 780 310 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1260 0 0 0 {name=MS2 L=8 W=32 nf=8 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1280 -30 0 1 {name=lms2t lab=VDD}
+C {lab_pin.sym} 1280 30 0 1 {name=lms2u lab=SY}
+C {lab_pin.sym} 1280 0 0 1 {name=lms2b lab=VDD}
+C {lab_pin.sym} 1240 0 0 0 {name=lms2g lab=PG}
+T {8 fingers of mp1, copies the core current} 1200 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2100 780 0 0 {name=MS9 L=4 W=16 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2120 750 0 1 {name=lms9t lab=SY}
+C {lab_pin.sym} 2120 810 0 1 {name=lms9u lab=ST}
+C {lab_pin.sym} 2120 780 0 1 {name=lms9b lab=VDD}
+C {lab_pin.sym} 2080 780 0 0 {name=lms9g lab=PC}
+T {twice mp4, in series with ms2, so st rises once both branches run} 2040 830 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1260 260 0 0 {name=MS3 L=16 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1280 230 0 1 {name=lms3t lab=ST}
+C {lab_pin.sym} 1280 290 0 1 {name=lms3u lab=S1}
+C {lab_pin.sym} 1280 260 0 1 {name=lms3b lab=VSS}
+C {lab_pin.sym} 1240 260 0 0 {name=lms3g lab=VDD}
+T {weak pull-down, l 64 in all} 1200 310 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1680 260 0 0 {name=MS4 L=16 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1700 230 0 1 {name=lms4t lab=S1}
+C {lab_pin.sym} 1700 290 0 1 {name=lms4u lab=S2}
+C {lab_pin.sym} 1700 260 0 1 {name=lms4b lab=VSS}
+C {lab_pin.sym} 1660 260 0 0 {name=lms4g lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 1680 520 0 0 {name=MS5 L=16 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1700 490 0 1 {name=lms5t lab=S2}
+C {lab_pin.sym} 1700 550 0 1 {name=lms5u lab=S3}
+C {lab_pin.sym} 1700 520 0 1 {name=lms5b lab=VSS}
+C {lab_pin.sym} 1660 520 0 0 {name=lms5g lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 1680 780 0 0 {name=MS6 L=16 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1700 750 0 1 {name=lms6t lab=S3}
+C {lab_pin.sym} 1700 810 0 1 {name=lms6u lab=VSS}
+C {lab_pin.sym} 1700 780 0 1 {name=lms6b lab=VSS}
+C {lab_pin.sym} 1660 780 0 0 {name=lms6g lab=VDD}
+T {0.6 to 1.6 ua over corners} 1620 830 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 840 0 0 0 {name=MS7 L=1 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 860 -30 0 1 {name=lms7t lab=VDD}
+C {lab_pin.sym} 860 30 0 1 {name=lms7u lab=KICK}
+C {lab_pin.sym} 860 0 0 1 {name=lms7b lab=VDD}
+C {lab_pin.sym} 820 0 0 0 {name=lms7g lab=ST}
+C {sky130_fd_pr/nfet_01v8.sym} 840 520 0 0 {name=MS8 L=1 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 860 490 0 1 {name=lms8t lab=KICK}
+C {lab_pin.sym} 860 550 0 1 {name=lms8u lab=VSS}
+C {lab_pin.sym} 860 520 0 1 {name=lms8b lab=VSS}
+C {lab_pin.sym} 820 520 0 0 {name=lms8g lab=ST}
+T {kick high while st is low} 780 570 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1260 520 0 0 {name=C1 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1260 490 0 1 {name=l48 lab=SU}
-C {lab_pin.sym} 1260 550 0 1 {name=l49 lab=VSS}
-T {keeps su low on a fast ramp} 1200 570 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1680 520 0 0 {name=C2 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1680 490 0 1 {name=l50 lab=VDD}
-C {lab_pin.sym} 1680 550 0 1 {name=l51 lab=SUB}
-T {keeps sub high on a fast ramp} 1620 570 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1260 490 0 1 {name=lc1t lab=ST}
+C {lab_pin.sym} 1260 550 0 1 {name=lc1b lab=VSS}
+T {holds st low on a fast ramp} 1200 570 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2100 0 0 0 {name=MP3 L=8 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2120 -30 0 1 {name=l52 lab=VDD}
 C {lab_pin.sym} 2120 30 0 1 {name=l53 lab=CD}

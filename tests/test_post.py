@@ -207,6 +207,41 @@ def test_overload_run_ending_soon_after_the_overload_fails(tmp_path):
         overload_run(tmp_path, 1.6, 50e-9, end=13.5e-6)
 
 
+def dropout_run(tmp_path, tau, supply=1.8, lowest=0.0, end=39.35e-6):
+    time = np.linspace(0, end, int(round(end / 10e-9)) + 1)
+    vdd = np.interp(time, [0, 2.35e-6, 3.35e-6, 23.35e-6, 24.35e-6], [supply, supply, lowest, lowest, supply])
+    out = np.full_like(time, 0.3)
+    out[(time > 2.35e-6) & (time < 24.35e-6)] = 0.0
+    after = time >= 24.35e-6
+    out[after] = 0.3 - 0.3 * np.exp(-(time[after] - 24.35e-6) / tau)
+    write_columns(tmp_path / "dropout.txt", time, out, vdd)
+    return post.figures_dropout(tmp_path)
+
+
+def test_dropout_valid_time_from_the_supply_return(tmp_path):
+    figures = dropout_run(tmp_path, 0.5e-6)
+    assert figures["out_before_v"] == pytest.approx(0.3)
+    # vdd passes 1.71 V at 24.3 us of a ramp that ends at 24.35 us
+    assert figures["valid_us"] == pytest.approx(0.5 * math.log(50) + 0.05, rel=0.02)
+    assert dropout_run(tmp_path, 1e-6, supply=1.71)["valid_us"] == pytest.approx(math.log(50) + 0.003, rel=0.02)
+
+
+def test_dropout_without_a_loss_of_supply_fails(tmp_path):
+    with pytest.raises(post.measure.MeasureError):
+        dropout_run(tmp_path, 0.5e-6, lowest=1.0)
+
+
+def test_dropout_that_never_settles_fails(tmp_path):
+    with pytest.raises(post.measure.MeasureError):
+        dropout_run(tmp_path, 5e-6)
+
+
+def test_dropout_missing_or_garbled_run_fails(tmp_path):
+    assert post.main(["post", "dropout", str(tmp_path)]) == 1
+    (tmp_path / "dropout.txt").write_text("0 0.3 0 1.8\n1e-8 garbled 1e-8 1.8\n")
+    assert post.main(["post", "dropout", str(tmp_path)]) == 1
+
+
 def test_ac_chain_figures(tmp_path):
     freq = np.logspace(3, 9, 601)
     vsh = np.ones(len(freq), dtype=complex)
