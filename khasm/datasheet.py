@@ -99,7 +99,8 @@ RANGE_LINES = [
     ("gate_headroom_low_400", "pass gate above the OTA's 70 dB span, full scale", EXTRACTED),
     ("gate_headroom_high_400", "OTA's 70 dB span above the pass gate, 5% FS", EXTRACTED),
     ("ota_gain_400", "OTA gain at the corner's gate voltage", EXTRACTED),
-    ("range_change", "OUT settled to 1% FS after RANGE changes, 50 mA", EXTRACTED),
+    ("range_change", "OUT settled to 1% FS after RANGE changes", EXTRACTED,
+     "50 mA, OFS 19 and OFS 5 in the two pairs"),
 ]
 
 
@@ -119,6 +120,7 @@ class Line:
     unit: str
     limit: str
     source: str
+    words: str = ""
 
 
 def read_values(path):
@@ -180,13 +182,16 @@ def summarise(values, label, unit, limit, source):
 
 
 def table(values, rows=LINES):
+    """Lines of the rows in order; a row's fourth item, where it has one, names its conditions."""
     specs = limits()
     lines = []
-    for row, label, source in rows:
+    for row, label, source, *words in rows:
         if row not in values:
             raise TableError(f"the run has no values of {row}")
         spec = specs[row]
-        lines += summarise(values[row], label, spec.get("unit", ""), limit_text(spec), source)
+        for line in summarise(values[row], label, spec.get("unit", ""), limit_text(spec), source):
+            line.words = " ".join(words)
+            lines.append(line)
     return lines
 
 
@@ -218,7 +223,7 @@ def cells(line):
     spread = line.low_at != TYPICAL or line.high_at != TYPICAL
     low = f"{line.low:.4g} ({line.low_at})" if spread else ""
     high = f"{line.high:.4g} ({line.high_at})" if spread else ""
-    return [line.label, condition_text(line.condition), low, f"{line.typical:.4g}", high, line.unit, line.limit,
+    return [line.label, line.words or condition_text(line.condition), low, f"{line.typical:.4g}", high, line.unit, line.limit,
             line.source]
 
 

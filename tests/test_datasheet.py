@@ -87,3 +87,12 @@ def test_condition_words():
 def test_range_is_left_to_the_table():
     assert datasheet.condition_text("load_pct=5 range=1") == "5% FS"
     assert datasheet.condition_text("range=1.0 ofs_code=31") == "OFS 31"
+
+
+def test_a_row_that_names_its_conditions_keeps_them(tmp_path):
+    values = datasheet.read_values(write(tmp_path / "values.csv", [
+        ("range_change", "tt", 65.5), ("range_change", "fast_hot", 90.6)]))
+    [line] = datasheet.table(values, [("range_change", "settled", "extracted core", "50 mA, OFS 19")])
+    assert datasheet.cells(line)[1] == "50 mA, OFS 19"
+    [plain] = datasheet.table(values, [("range_change", "settled", "extracted core")])
+    assert datasheet.cells(plain)[1] == ""
