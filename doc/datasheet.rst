@@ -122,8 +122,16 @@ low.
      - 0 ns min
    * - OFS and GAIN valid after the rising CLK edge
      - 10 ns max
-   * - OUT within 1% FS of its new value after the writing edge
-     - 63 ns max
+   * - OUT within 1% FS of its new value after the writing edge, for a
+       change of the gain code or of offset source bits
+     - 58 ns max
+
+A write that switches offset sink bits (OFS[4] clear) while load current
+flows takes longer, because the sink units' shared gate line recovers
+slowly. The function bench's write of OFS 5 and GAIN 12 into the 400 mA
+range's pair settles in up to 204 ns (slow_hot), and other codes can take
+longer, so OUT must be read only after it has settled. Both times come from
+the ``function`` bench at the five corners.
 
 The register is the stock flow's routed netlist on sky130_fd_sc_hd. It meets
 these budgets at the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V)
@@ -231,24 +239,32 @@ Power-up and sequencing
 VDD must come up before or with the sensed rail. The offset DAC's PMOS
 sources sit in a well tied to VDD with their drains at X, so with the rail up
 and VDD absent that junction conducts from the rail through Rg. With VDD held
-at 0 V the macro draws 0.79 mA from the rail at tt and 1.14 mA at fast_hot.
-With VDD left open but for 1 Mohm of other load, the rail lifts VDD to
-0.66 V at tt and 0.88 V at fast_hot (``sequence`` bench).
+at 0 V the macro draws 0.741 mA from the rail at tt and 1.11 mA at
+fast_hot. With VDD left open but for 1 Mohm of other load, the rail lifts
+VDD to at least 0.653 V at tt and 0.925 V at fast_hot within 10 us of the
+rail reaching its level, and VDD can rise further (``sequence`` bench).
 
 RST_N should be held low until VDD is within its range, and the codes written
 after it is released. OUT is not valid while VDD ramps. With the supply and
-the rail ramped together over 10 us and no load current, OUT peaks at 1.22 V
-at most (slow_cold). It is within 1% of full scale of its value at the reset
-codes 1.41 us after VDD reaches 1.71 V at the latest (slow_hot), and the ADC
-should ignore OUT for that time (``function`` bench).
+the rail ramped together over 10 us, OUT peaks at 1.22 V at most
+(slow_cold) during the ramp, while no load current flows. For a 10 us ramp,
+with the load applied as it ends, OUT is within 1% of full scale of its
+value at the reset codes 1.15 us after VDD reaches 1.71 V at the latest
+(fast_cold), and the ADC should ignore OUT for that time (``function``
+bench). A faster ramp or a return after a brief loss of VDD takes longer.
+After a 1 us ramp at 50 mA, OUT is valid up to 2.45 us after VDD reaches
+1.71 V (slow_hot, ``signoff sim signoff/khasm.toml function --at
+t_ramp=1e-6 --at load_pct=50``), and after VDD, the rail and the load
+return in 1 us from 20 us at 0 V, up to 2.18 us (slow_hot, ``dropout``
+bench).
 
 Overload
 --------
 
 Above full scale OUT follows 24 times the shunt voltage until the buffer's
 input range ends. For a 10 us overload from 50% of full scale, OUT peaks at
-0.96 V at 150 mA and 1.27 V at 250 mA at worst. It returns within 1% of full
-scale of its 50% value 189 ns after the overload ends at worst (``overload``
+0.95 V at 150 mA and 1.27 V at 250 mA at worst. It returns within 1% of full
+scale of its 50% value 185 ns after the overload ends at worst (``overload``
 bench).
 
 Curves
@@ -304,7 +320,8 @@ keep the total capacitance on OUT under 2 pF, or be isolated by a series
 resistor of a few hundred ohms at the ADC's input.
 
 The macro needs no external reference. The bias starts by itself on supply
-ramps from 1 us to 1 ms (``startup`` bench).
+ramps from 1 us to 1 ms and after a loss of supply, at the five corners and
+at ff, 85 C, 1.71 V with resistors and capacitors low (``startup`` bench).
 
 The 400 mA range
 ----------------
@@ -318,3 +335,14 @@ and each range is trimmed at its own 10% and 80% points into its own pair.
 RANGE must rise before the PA current exceeds 100 mA and fall only after it
 has dropped below 100 mA, because the other order overloads the 100 mA range
 while the two overlap.
+
+The rows of the 400 mA range below come from the same run as the electrical
+characteristics, with RANGE high and the limits taken in that range's own
+full scale.
+
+.. include:: range_rows.rst
+
+The range-change time holds for the codes that the bench writes, OFS 19 in
+the 100 mA range's pair and OFS 5 in the 400 mA range's pair. Other codes,
+the reset codes among them, can take longer, so OUT must be read only after
+it has settled.

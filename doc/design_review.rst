@@ -8,7 +8,8 @@ case. Rows R10 to R16 come from a second reading, made once the first cut of
 the channel existed; R10 and R11 were simulated here, and both cases held.
 Rows R17 to R21 come from a third reading, of the plan for the 400 mA range,
 and R22 and R24 from a fourth, of the plan for the whole macro. R23 and R25
-concern blocks not drawn yet and are not listed.
+concern blocks not drawn yet and are not listed. Rows B1 and B2 come from
+runs of the built macro outside its own benches.
 
 .. list-table::
    :header-rows: 1
@@ -226,3 +227,15 @@ concern blocks not drawn yet and are not listed.
      - medium
      - The register's core is 50 um a side.
      - the ``flow`` bench's route and slack rows.
+   * - B1
+     - A 1 ms ramp at ff, 85 C, 1.71 V with the passives low left the bias
+       off, and a brief supply loss left OUT invalid for 11 to 13 us.
+     - high
+     - Start-up senses both branches' currents.
+     - rows startup_fast_hot_passives_low, restart, power_return_valid.
+   * - B2
+     - Four datasheet figures held under narrower conditions than stated.
+     - low
+     - Conditions stated: writes of sink bits, range-change codes, VDD lifted,
+       ramp rate.
+     - rows range_change, vdd_unpowered, power_up_valid, power_return_valid.

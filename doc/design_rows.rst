@@ -77,9 +77,9 @@
      - extracted core
    * - bias-loop phase margin
      - 
-     - 84.58 (fast_cold)
-     - 85.17
-     - 85.64 (slow_hot)
+     - 84.57 (fast_cold)
+     - 85.16
+     - 85.63 (slow_hot)
      - deg
      - 50 min
      - schematic
@@ -183,23 +183,23 @@
      - 5% FS
      - 51.37 (fast_hot)
      - 63.86
-     - 76.23 (slow_cold)
+     - 76.22 (slow_cold)
      - MHz
      - 10 min
      - schematic
    * - overshoot on the 10% to 90% FS step
      - 
      - 4.437 (slow_hot)
-     - 4.859
-     - 6.385 (fast_hot)
+     - 4.858
+     - 6.384 (fast_hot)
      - % FS
      - 10 max
      - extracted core
    * - gain code found by trim
      - 
-     - 14 (slow_cold)
-     - 17
-     - 20 (fast_hot)
+     - 15 (fast_cold)
+     - 16
+     - 19 (tt)
      - 
      - 1 to 30
      - extracted core
@@ -237,56 +237,72 @@
      - routed gates
    * - OUT's peak during the supply ramp
      - 5% FS
-     - 0.351 (fast_hot)
-     - 0.9811
+     - 0.381 (fast_hot)
+     - 0.9723
      - 1.219 (slow_cold)
      - V
      - reported
      - extracted core
    * - OUT's peak during the supply ramp
      - 50% FS
-     - 0.351 (fast_hot)
-     - 0.9811
+     - 0.381 (fast_hot)
+     - 0.9723
      - 1.219 (slow_cold)
      - V
      - reported
      - extracted core
    * - OUT's peak during the supply ramp
      - 100% FS
-     - 0.351 (fast_hot)
-     - 0.9811
+     - 0.381 (fast_hot)
+     - 0.9723
      - 1.219 (slow_cold)
      - V
      - reported
      - extracted core
    * - OUT valid after VDD reaches 1.71 V
      - 5% FS
-     - 0.9763 (fast_hot)
-     - 1.241
-     - 1.391 (slow_hot)
+     - 0.428 (fast_hot)
+     - 0.8597
+     - 1.108 (fast_cold)
      - us
      - reported
      - extracted core
    * - OUT valid after VDD reaches 1.71 V
      - 50% FS
-     - 0.8601 (fast_hot)
-     - 1.144
-     - 1.245 (slow_hot)
+     - 0.4316 (fast_hot)
+     - 0.8578
+     - 1.077 (fast_cold)
      - us
      - reported
      - extracted core
    * - OUT valid after VDD reaches 1.71 V
      - 100% FS
-     - 0.8554 (fast_hot)
-     - 1.14
-     - 1.273 (fast_cold)
+     - 0.4342 (fast_hot)
+     - 0.8736
+     - 1.145 (fast_cold)
+     - us
+     - reported
+     - extracted core
+   * - bias current after 20 us at 0 V, over final
+     - ramp 1 us
+     - 1.001 (fast_cold)
+     - 1.003
+     - 1.006 (slow_hot)
+     - 
+     - 0.95 to 1.05
+     - schematic
+   * - OUT valid after 20 us at 0 V
+     - 50% FS
+     - 1.43 (fast_cold)
+     - 1.815
+     - 2.178 (slow_hot)
      - us
      - reported
      - extracted core
    * - OUT's peak during an overload
      - 150 mA
      - 0.8948 (slow_cold)
-     - 0.9349
+     - 0.9348
      - 0.9533 (fast_hot)
      - V
      - reported
@@ -323,11 +339,11 @@
      - mA
      - reported
      - extracted core
-   * - VDD lifted by the rail with VDD open
+   * - VDD lifted by the rail with VDD open, lower bound 10 us after the rail
      - 
-     - 0.6592 (tt)
-     - 0.6592
-     - 0.9256 (fast_hot)
+     - 0.6529 (tt)
+     - 0.6529
+     - 0.9254 (fast_hot)
      - V
      - reported
      - extracted core

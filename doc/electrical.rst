@@ -37,33 +37,33 @@
      - extracted core
    * - input offset after trim
      - 
-     - -0.4279 (fast_cold)
-     - -0.06551
-     - 0.2748 (fast_hot)
+     - -0.372 (fast_cold)
+     - 0.02825
+     - 0.2844 (slow_cold)
      - mV
      - +/-1.5
      - extracted core
    * - gain error after trim
      - 
-     - -0.2724 (fast_hot)
-     - -0.00932
-     - 0.1795 (fast_cold)
+     - -0.2564 (fast_hot)
+     - -0.0342
+     - 0.2002 (fast_cold)
      - %
      - +/-1
      - extracted core
    * - input offset before trim
      - 
-     - -4.226 (slow_cold)
-     - 1.091
-     - 3.663 (slow_hot)
+     - -2.342 (slow_cold)
+     - -3.65e-06
+     - 2.313 (slow_cold)
      - mV
      - reported
      - extracted core
    * - gain error before trim
      - 
-     - -0.9234 (fast_hot)
-     - -0.2087
-     - 0.4588 (fast_cold)
+     - -0.8984 (slow_cold)
+     - -0.0862
+     - 0.3998 (fast_cold)
      - %
      - reported
      - extracted core
@@ -102,7 +102,7 @@
    * - supply current at full scale
      - 
      - 
-     - 0.4984
+     - 0.4993
      - 
      - mA
      - 1.7 max
@@ -141,33 +141,33 @@
      - extracted core
    * - output error from power-up, codes written
      - 5% FS
-     - -0.5468 (fast_cold)
-     - 0.0194
-     - 0.2972 (slow_cold)
+     - -0.5447 (fast_cold)
+     - 0.02551
+     - 0.312 (slow_hot)
      - % FS
      - +/-3
      - extracted core
    * - output error from power-up, codes written
      - 50% FS
-     - -0.6318 (fast_cold)
-     - -0.09123
-     - 0.203 (slow_hot)
+     - -0.6297 (fast_cold)
+     - -0.08535
+     - 0.2182 (slow_hot)
      - % FS
      - +/-3
      - extracted core
    * - output error from power-up, codes written
      - 100% FS
-     - -0.7353 (fast_hot)
-     - -0.1785
-     - 0.1462 (slow_hot)
+     - -0.7248 (fast_hot)
+     - -0.1727
+     - 0.161 (slow_hot)
      - % FS
      - +/-3
      - extracted core
    * - bias start-up, current over final
      - ramp 1 us
-     - 1 (slow_hot)
+     - 1 (fast_cold)
      - 1
-     - 1 (fast_hot)
+     - 1 (tt)
      - 
      - 0.95 to 1.05
      - schematic

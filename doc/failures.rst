@@ -460,7 +460,8 @@ Range change settling in 252 ns
   to come within 1% of full scale after RANGE fell (``signoff sim ...
   range_change --corner tt``, schematic). The idle units are now steered to
   the DAC's dump, which sits near X4's level, so they stay in saturation.
-  The same bench now settles in 83 ns.
+  The same bench, with OFS 19 and OFS 5 in the two pairs, now settles in
+  83 ns.
 
 Gate headroom and OTA gain in the 400 mA range
   Rows gate_headroom_low_400, gate_headroom_high_400 and ota_gain_400 miss

@@ -31,46 +31,46 @@
      - 
      - 53.48 (slow_cold)
      - 67.82
-     - 84.84 (fast_hot)
+     - 84.85 (fast_hot)
      - ns
      - 250 max
      - extracted core
    * - input offset after trim
      - 
-     - -0.4794 (fast_cold)
-     - 0.01121
-     - 0.2481 (fast_hot)
+     - -0.4163 (slow_cold)
+     - 0.0003551
+     - 0.2469 (fast_hot)
      - mV
      - +/-1.5
      - extracted core
    * - gain error after trim
      - 
-     - -0.1769 (slow_cold)
-     - 0.01982
-     - 0.1721 (fast_cold)
+     - -0.174 (slow_cold)
+     - -0.003104
+     - 0.1632 (fast_cold)
      - %
      - +/-1
      - extracted core
    * - input offset before trim
      - 
-     - -4.064 (fast_cold)
-     - 1.162
-     - 3.695 (slow_hot)
+     - -2.713 (fast_cold)
+     - -0.05264
+     - 2.178 (slow_cold)
      - mV
      - reported
      - extracted core
    * - gain error before trim
      - 
-     - -0.413 (fast_hot)
-     - -0.1019
-     - 0.4179 (slow_hot)
+     - -0.6457 (slow_cold)
+     - -0.1104
+     - 0.2185 (slow_cold)
      - %
      - reported
      - extracted core
    * - gain code found by trim
      - 
      - 15 (fast_cold)
-     - 16
+     - 16.5
      - 18 (tt)
      - 
      - 1 to 30
@@ -174,7 +174,7 @@
    * - supply current at full scale
      - 
      - 
-     - 0.4984
+     - 0.4993
      - 
      - mA
      - 1.7 max
@@ -182,7 +182,7 @@
    * - input noise, 1 kHz to 5 MHz
      - 5% FS
      - 
-     - 57.15
+     - 57.17
      - 
      - uV rms
      - 60 max (stretch)
@@ -190,7 +190,7 @@
    * - input noise, 1 kHz to 5 MHz
      - 100% FS
      - 
-     - 57.48
+     - 57.5
      - 
      - uV rms
      - 60 max (stretch)
@@ -213,25 +213,25 @@
      - extracted core
    * - output error from power-up, codes written
      - 5% FS
-     - -0.1367 (slow_cold)
-     - 0.03832
-     - 0.2117 (fast_hot)
+     - -0.1408 (slow_cold)
+     - 0.03485
+     - 0.2065 (fast_hot)
      - % FS
      - +/-3
      - extracted core
    * - output error from power-up, codes written
      - 50% FS
-     - -0.2097 (slow_cold)
-     - -0.03778
-     - 0.06316 (fast_hot)
+     - -0.214 (slow_cold)
+     - -0.0414
+     - 0.05677 (fast_hot)
      - % FS
      - +/-3
      - extracted core
    * - output error from power-up, codes written
      - 100% FS
-     - -0.2759 (slow_cold)
-     - -0.08315
-     - -0.004093 (fast_hot)
+     - -0.2806 (slow_cold)
+     - -0.08682
+     - -0.01057 (fast_hot)
      - % FS
      - +/-3
      - extracted core
@@ -291,8 +291,8 @@
      - dB
      - 70 min
      - extracted core
-   * - OUT settled to 1% FS after RANGE changes, 50 mA
-     - 
+   * - OUT settled to 1% FS after RANGE changes
+     - 50 mA, OFS 19 and OFS 5 in the two pairs
      - 48.94 (slow_cold)
      - 65.51
      - 90.59 (fast_hot)

@@ -70,7 +70,7 @@ DESIGN_LINES = [
     ("overload_clip", "OUT's peak during an overload", EXTRACTED),
     ("overload_recovery", "recovery to 1% FS after an overload", EXTRACTED),
     ("rail_current_unpowered", "rail current with VDD at 0 V", EXTRACTED),
-    ("vdd_unpowered", "VDD lifted by the rail with VDD open", EXTRACTED),
+    ("vdd_unpowered", "VDD lifted by the rail with VDD open, lower bound 10 us after the rail", EXTRACTED),
 ]
 
 # rows of the 400 mA range

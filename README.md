@@ -83,23 +83,23 @@ taken over corners and samples, and the typical value is the median at tt.
 | -3 dB bandwidth | 5% FS | 6.997 (fast_hot) | 9.19 | 11.8 (fast_cold) | MHz | 4 min | extracted core |
 | -3 dB bandwidth | 100% FS | 14.25 (slow_hot) | 18.08 | 24.78 (fast_cold) | MHz | 4 min | extracted core |
 | settling to 1%, 10% to 90% FS step |  | 54.7 (fast_cold) | 63.47 | 75.2 (fast_hot) | ns | 250 max | extracted core |
-| input offset after trim |  | -0.4279 (fast_cold) | -0.06551 | 0.2748 (fast_hot) | mV | +/-1.5 | extracted core |
-| gain error after trim |  | -0.2724 (fast_hot) | -0.00932 | 0.1795 (fast_cold) | % | +/-1 | extracted core |
-| input offset before trim |  | -4.226 (slow_cold) | 1.091 | 3.663 (slow_hot) | mV | reported | extracted core |
-| gain error before trim |  | -0.9234 (fast_hot) | -0.2087 | 0.4588 (fast_cold) | % | reported | extracted core |
+| input offset after trim |  | -0.372 (fast_cold) | 0.02825 | 0.2844 (slow_cold) | mV | +/-1.5 | extracted core |
+| gain error after trim |  | -0.2564 (fast_hot) | -0.0342 | 0.2002 (fast_cold) | % | +/-1 | extracted core |
+| input offset before trim |  | -2.342 (slow_cold) | -3.65e-06 | 2.313 (slow_cold) | mV | reported | extracted core |
+| gain error before trim |  | -0.8984 (slow_cold) | -0.0862 | 0.3998 (fast_cold) | % | reported | extracted core |
 | sense-loop phase margin | 5% FS | 78.9 (fast_cold) | 80.37 | 83.57 (fast_hot) | deg | 50 min | extracted core |
 | sense-loop phase margin | 100% FS | 55.91 (fast_cold) | 61.64 | 64.43 (fast_hot) | deg | 50 min | extracted core |
 | buffer phase margin | 5% FS | 61.31 (slow_cold) | 63.28 | 66.52 (slow_hot) | deg | 50 min | schematic |
 | buffer phase margin | 100% FS | 66.26 (fast_cold) | 68.81 | 72.27 (slow_hot) | deg | 50 min | schematic |
-| supply current at full scale |  |  | 0.4984 |  | mA | 1.7 max | extracted core |
+| supply current at full scale |  |  | 0.4993 |  | mA | 1.7 max | extracted core |
 | input noise, 1 kHz to 5 MHz | 5% FS |  | 53.43 |  | uV rms | 60 max (stretch) | extracted core |
 | input noise, 1 kHz to 5 MHz | 100% FS |  | 53.51 |  | uV rms | 60 max (stretch) | extracted core |
 | rail ripple rejection at 1 MHz | 5% FS |  | 58.51 |  | dB | 40 min (stretch) | extracted core |
 | rail ripple rejection at 1 MHz | 100% FS |  | 58.85 |  | dB | 40 min (stretch) | extracted core |
-| output error from power-up, codes written | 5% FS | -0.5468 (fast_cold) | 0.0194 | 0.2972 (slow_cold) | % FS | +/-3 | extracted core |
-| output error from power-up, codes written | 50% FS | -0.6318 (fast_cold) | -0.09123 | 0.203 (slow_hot) | % FS | +/-3 | extracted core |
-| output error from power-up, codes written | 100% FS | -0.7353 (fast_hot) | -0.1785 | 0.1462 (slow_hot) | % FS | +/-3 | extracted core |
-| bias start-up, current over final | ramp 1 us | 1 (slow_hot) | 1 | 1 (fast_hot) |  | 0.95 to 1.05 | schematic |
+| output error from power-up, codes written | 5% FS | -0.5447 (fast_cold) | 0.02551 | 0.312 (slow_hot) | % FS | +/-3 | extracted core |
+| output error from power-up, codes written | 50% FS | -0.6297 (fast_cold) | -0.08535 | 0.2182 (slow_hot) | % FS | +/-3 | extracted core |
+| output error from power-up, codes written | 100% FS | -0.7248 (fast_hot) | -0.1727 | 0.161 (slow_hot) | % FS | +/-3 | extracted core |
+| bias start-up, current over final | ramp 1 us | 1 (fast_cold) | 1 | 1 (tt) |  | 0.95 to 1.05 | schematic |
 | bias start-up, current over final | ramp 1000 us | 1 (fast_cold) | 1 | 1 (tt) |  | 0.95 to 1.05 | schematic |
 | model against transistors, trimmed transfer |  |  | 0.01584 |  | % FS | 0.3 max | model and extracted core |
 | register setup slack, slow and fast |  |  | 0.5882 |  | ns | 0 min | routed gates |
@@ -121,7 +121,7 @@ Rows of the design's own and the logic, from the same run:
 | sense-loop phase margin, 100% FS, OFS 15, 0, 31 | 100% FS, OFS 31 | 54.62 (fast_cold) | 64.36 | 82.33 (slow_cold) | deg | 50 min | extracted core |
 | sense-loop phase margin, 5% FS, OFS 0, 31 | 5% FS, OFS 0 | 78.9 (fast_cold) | 80.37 | 83.57 (fast_hot) | deg | 50 min | extracted core |
 | sense-loop phase margin, 5% FS, OFS 0, 31 | 5% FS, OFS 31 | 67.4 (fast_cold) | 70.87 | 74.43 (fast_hot) | deg | 50 min | extracted core |
-| bias-loop phase margin |  | 84.58 (fast_cold) | 85.17 | 85.64 (slow_hot) | deg | 50 min | schematic |
+| bias-loop phase margin |  | 84.57 (fast_cold) | 85.16 | 85.63 (slow_hot) | deg | 50 min | schematic |
 | pass gate above the OTA's 70 dB span, full scale | GAIN 31 | -0.002574 (slow_cold) | 0.3666 | 0.6951 (fast_hot) | V | 0.1 min | extracted core |
 | OTA's 70 dB span above the pass gate, 5% FS | GAIN 31 | -0.1046 (fast_hot) | 0.4558 | 0.8668 (slow_cold) | V | 0.1 min | extracted core |
 | OTA gain at the corner's gate voltage | 5% FS | 59.67 (fast_hot) | 76.53 | 77.99 (fast_cold) | dB | 70 min | extracted core |
@@ -134,25 +134,27 @@ Rows of the design's own and the logic, from the same run:
 | buffer phase margin at 6 mV | 1% FS | 54.5 (fast_cold) | 56.58 | 59.5 (slow_hot) | deg | 50 min | schematic |
 | buffer crossover at 6 mV | 1% FS | 15.82 (slow_hot) | 20.96 | 32.69 (fast_cold) | MHz | 15 min | schematic |
 | buffer closed-loop bandwidth | 1% FS | 24.53 (slow_hot) | 32.68 | 49.91 (fast_cold) | MHz | 10 min | schematic |
-| buffer closed-loop bandwidth | 5% FS | 51.37 (fast_hot) | 63.86 | 76.23 (slow_cold) | MHz | 10 min | schematic |
-| overshoot on the 10% to 90% FS step |  | 4.437 (slow_hot) | 4.859 | 6.385 (fast_hot) | % FS | 10 max | extracted core |
-| gain code found by trim |  | 14 (slow_cold) | 17 | 20 (fast_hot) |  | 1 to 30 | extracted core |
+| buffer closed-loop bandwidth | 5% FS | 51.37 (fast_hot) | 63.86 | 76.22 (slow_cold) | MHz | 10 min | schematic |
+| overshoot on the 10% to 90% FS step |  | 4.437 (slow_hot) | 4.858 | 6.384 (fast_hot) | % FS | 10 max | extracted core |
+| gain code found by trim |  | 15 (fast_cold) | 16 | 19 (tt) |  | 1 to 30 | extracted core |
 | trim with reversed current rejected |  |  | 1 |  |  | 1 min | extracted core |
 | largest DAC step error |  | 0.004719 (tt) | 0.004719 | 0.04954 (fast_hot) | mV | 0.15 max | model of the extracted core |
 | register testbench failures |  |  | 0 |  |  | 0 max | RTL, Icarus |
 | register routing violations |  |  | 0 |  |  | 0 max | routed gates |
-| OUT's peak during the supply ramp | 5% FS | 0.351 (fast_hot) | 0.9811 | 1.219 (slow_cold) | V | reported | extracted core |
-| OUT's peak during the supply ramp | 50% FS | 0.351 (fast_hot) | 0.9811 | 1.219 (slow_cold) | V | reported | extracted core |
-| OUT's peak during the supply ramp | 100% FS | 0.351 (fast_hot) | 0.9811 | 1.219 (slow_cold) | V | reported | extracted core |
-| OUT valid after VDD reaches 1.71 V | 5% FS | 0.9763 (fast_hot) | 1.241 | 1.391 (slow_hot) | us | reported | extracted core |
-| OUT valid after VDD reaches 1.71 V | 50% FS | 0.8601 (fast_hot) | 1.144 | 1.245 (slow_hot) | us | reported | extracted core |
-| OUT valid after VDD reaches 1.71 V | 100% FS | 0.8554 (fast_hot) | 1.14 | 1.273 (fast_cold) | us | reported | extracted core |
-| OUT's peak during an overload | 150 mA | 0.8948 (slow_cold) | 0.9349 | 0.9533 (fast_hot) | V | reported | extracted core |
+| OUT's peak during the supply ramp | 5% FS | 0.381 (fast_hot) | 0.9723 | 1.219 (slow_cold) | V | reported | extracted core |
+| OUT's peak during the supply ramp | 50% FS | 0.381 (fast_hot) | 0.9723 | 1.219 (slow_cold) | V | reported | extracted core |
+| OUT's peak during the supply ramp | 100% FS | 0.381 (fast_hot) | 0.9723 | 1.219 (slow_cold) | V | reported | extracted core |
+| OUT valid after VDD reaches 1.71 V | 5% FS | 0.428 (fast_hot) | 0.8597 | 1.108 (fast_cold) | us | reported | extracted core |
+| OUT valid after VDD reaches 1.71 V | 50% FS | 0.4316 (fast_hot) | 0.8578 | 1.077 (fast_cold) | us | reported | extracted core |
+| OUT valid after VDD reaches 1.71 V | 100% FS | 0.4342 (fast_hot) | 0.8736 | 1.145 (fast_cold) | us | reported | extracted core |
+| bias current after 20 us at 0 V, over final | ramp 1 us | 1.001 (fast_cold) | 1.003 | 1.006 (slow_hot) |  | 0.95 to 1.05 | schematic |
+| OUT valid after 20 us at 0 V | 50% FS | 1.43 (fast_cold) | 1.815 | 2.178 (slow_hot) | us | reported | extracted core |
+| OUT's peak during an overload | 150 mA | 0.8948 (slow_cold) | 0.9348 | 0.9533 (fast_hot) | V | reported | extracted core |
 | OUT's peak during an overload | 250 mA | 0.9269 (slow_cold) | 1.12 | 1.269 (fast_cold) | V | reported | extracted core |
 | recovery to 1% FS after an overload | 150 mA | 38.12 (fast_cold) | 49.07 | 61.99 (slow_hot) | ns | reported | extracted core |
 | recovery to 1% FS after an overload | 250 mA | 79.19 (slow_cold) | 131.7 | 184.9 (fast_hot) | ns | reported | extracted core |
 | rail current with VDD at 0 V |  | 0.7406 (tt) | 0.7406 | 1.11 (fast_hot) | mA | reported | extracted core |
-| VDD lifted by the rail with VDD open |  | 0.6592 (tt) | 0.6592 | 0.9256 (fast_hot) | V | reported | extracted core |
+| VDD lifted by the rail with VDD open, lower bound 10 us after the rail |  | 0.6529 (tt) | 0.6529 | 0.9254 (fast_hot) | V | reported | extracted core |
 
 <!-- end of the design rows -->
 
@@ -165,12 +167,12 @@ taken in that range's own full scale:
 | --- | --- | --- | --- | --- | --- | --- | --- |
 | -3 dB bandwidth | 5% FS | 5.58 (fast_hot) | 7.429 | 9.871 (slow_cold) | MHz | 4 min | extracted core |
 | -3 dB bandwidth | 100% FS | 12.42 (slow_hot) | 15.81 | 21.05 (fast_cold) | MHz | 4 min | extracted core |
-| settling to 1%, 40 to 360 mA step |  | 53.48 (slow_cold) | 67.82 | 84.84 (fast_hot) | ns | 250 max | extracted core |
-| input offset after trim |  | -0.4794 (fast_cold) | 0.01121 | 0.2481 (fast_hot) | mV | +/-1.5 | extracted core |
-| gain error after trim |  | -0.1769 (slow_cold) | 0.01982 | 0.1721 (fast_cold) | % | +/-1 | extracted core |
-| input offset before trim |  | -4.064 (fast_cold) | 1.162 | 3.695 (slow_hot) | mV | reported | extracted core |
-| gain error before trim |  | -0.413 (fast_hot) | -0.1019 | 0.4179 (slow_hot) | % | reported | extracted core |
-| gain code found by trim |  | 15 (fast_cold) | 16 | 18 (tt) |  | 1 to 30 | extracted core |
+| settling to 1%, 40 to 360 mA step |  | 53.48 (slow_cold) | 67.82 | 84.85 (fast_hot) | ns | 250 max | extracted core |
+| input offset after trim |  | -0.4163 (slow_cold) | 0.0003551 | 0.2469 (fast_hot) | mV | +/-1.5 | extracted core |
+| gain error after trim |  | -0.174 (slow_cold) | -0.003104 | 0.1632 (fast_cold) | % | +/-1 | extracted core |
+| input offset before trim |  | -2.713 (fast_cold) | -0.05264 | 2.178 (slow_cold) | mV | reported | extracted core |
+| gain error before trim |  | -0.6457 (slow_cold) | -0.1104 | 0.2185 (slow_cold) | % | reported | extracted core |
+| gain code found by trim |  | 15 (fast_cold) | 16.5 | 18 (tt) |  | 1 to 30 | extracted core |
 | trim with reversed current rejected |  |  | 1 |  |  | 1 min | extracted core |
 | sense-loop phase margin | 5% FS | 83.79 (slow_cold) | 85.24 | 87.71 (fast_hot) | deg | 50 min | extracted core |
 | sense-loop phase margin | 100% FS | 63.37 (fast_cold) | 67.78 | 71.46 (slow_hot) | deg | 50 min | extracted core |
@@ -183,14 +185,14 @@ taken in that range's own full scale:
 | buffer phase margin | 100% FS | 66.26 (fast_cold) | 68.81 | 72.27 (slow_hot) | deg | 50 min | schematic |
 | sense-loop gain at 5% FS | 5% FS | 39.26 (fast_hot) | 62.29 | 64.04 (fast_cold) | dB | 30 min | extracted core |
 | bandwidth, 5% FS, residual offset -0.5 mV | 5% FS, OFS 1 | 5.449 (fast_hot) | 7.256 | 9.635 (slow_cold) | MHz | 4 min | extracted core |
-| supply current at full scale |  |  | 0.4984 |  | mA | 1.7 max | extracted core |
-| input noise, 1 kHz to 5 MHz | 5% FS |  | 57.15 |  | uV rms | 60 max (stretch) | extracted core |
-| input noise, 1 kHz to 5 MHz | 100% FS |  | 57.48 |  | uV rms | 60 max (stretch) | extracted core |
+| supply current at full scale |  |  | 0.4993 |  | mA | 1.7 max | extracted core |
+| input noise, 1 kHz to 5 MHz | 5% FS |  | 57.17 |  | uV rms | 60 max (stretch) | extracted core |
+| input noise, 1 kHz to 5 MHz | 100% FS |  | 57.5 |  | uV rms | 60 max (stretch) | extracted core |
 | rail ripple rejection at 1 MHz | 5% FS |  | 59.45 |  | dB | 40 min (stretch) | extracted core |
 | rail ripple rejection at 1 MHz | 100% FS |  | 56.95 |  | dB | 40 min (stretch) | extracted core |
-| output error from power-up, codes written | 5% FS | -0.1367 (slow_cold) | 0.03832 | 0.2117 (fast_hot) | % FS | +/-3 | extracted core |
-| output error from power-up, codes written | 50% FS | -0.2097 (slow_cold) | -0.03778 | 0.06316 (fast_hot) | % FS | +/-3 | extracted core |
-| output error from power-up, codes written | 100% FS | -0.2759 (slow_cold) | -0.08315 | -0.004093 (fast_hot) | % FS | +/-3 | extracted core |
+| output error from power-up, codes written | 5% FS | -0.1408 (slow_cold) | 0.03485 | 0.2065 (fast_hot) | % FS | +/-3 | extracted core |
+| output error from power-up, codes written | 50% FS | -0.214 (slow_cold) | -0.0414 | 0.05677 (fast_hot) | % FS | +/-3 | extracted core |
+| output error from power-up, codes written | 100% FS | -0.2806 (slow_cold) | -0.08682 | -0.01057 (fast_hot) | % FS | +/-3 | extracted core |
 | drop across the pass device, full scale | GAIN 31 | 0.1101 (slow_cold) | 0.2288 | 0.2478 (slow_hot) | V | 0.1 min | extracted core |
 | drop across the output cascode, full scale | GAIN 31 | 0.2634 (slow_cold) | 0.344 | 0.5411 (fast_hot) | V | 0.1 min | extracted core |
 | D for the I0 sink, 5% FS, -1.0 mV | GAIN 31 | 0.71 (slow_cold) | 0.8211 | 1.033 (fast_cold) | V | 0.3 min | extracted core |
@@ -198,9 +200,13 @@ taken in that range's own full scale:
 | OTA's 70 dB span above the pass gate, 5% FS | GAIN 31 | -0.1313 (fast_hot) | 0.4308 | 0.8444 (slow_cold) | V | 0.1 min | extracted core |
 | OTA gain at the corner's gate voltage | 5% FS | 54.12 (fast_hot) | 76.52 | 77.95 (fast_cold) | dB | 70 min | extracted core |
 | OTA gain at the corner's gate voltage | 100% FS | 59.09 (slow_cold) | 75.75 | 77.68 (fast_cold) | dB | 70 min | extracted core |
-| OUT settled to 1% FS after RANGE changes, 50 mA |  | 48.94 (slow_cold) | 65.51 | 90.59 (fast_hot) | ns | 250 max | extracted core |
+| OUT settled to 1% FS after RANGE changes | 50 mA, OFS 19 and OFS 5 in the two pairs | 48.94 (slow_cold) | 65.51 | 90.59 (fast_hot) | ns | 250 max | extracted core |
 
 <!-- end of the 400 mA range -->
+
+The range-change time holds for the codes that its bench writes, OFS 19 in
+the 100 mA range's pair and OFS 5 in the 400 mA range's pair. Other codes,
+the reset codes among them, can take longer.
 
 `signoff run signoff/khasm_core.toml` passes DRC, LVS and the sense loop's
 phase margin on the drawn core alone (55.9 deg worst, fast_cold, full scale,
@@ -266,28 +272,37 @@ them, and the datasheet's curves and table from the last sign-off run
 
 ## Sign-off's cost
 
-`bash .ci/run` took 14 min 0 s on 8 cores in a fresh clone of main at
-87a0ac4 with an empty HOME. In that run `make signoff` took 744 s of wall
-clock and 4,597 s of user and 247 s of system time, 81 CPU-minutes in all,
-which CI prints after the verdicts. The longest run was the model bench at
-slow_cold (64 s) and the longest single deck range_change at fast_cold
-(60 s). The time of each bench below is the sum, over its run folders in
-build/signoff/khasm/spec, of the time from a folder's first file to its last.
+`bash .ci/run` took 18 min 54 s on 8 cores in a fresh clone of main at
+39af32b with an empty HOME. In that run `make signoff` took 1,014 s of wall
+clock and 6,747 s of user and 301 s of system time, 117 CPU-minutes in all,
+which CI prints after the verdicts. The longest runs were range_change at
+fast_cold (83 s) and function at fast_cold, 5% of full scale, in the 400 mA
+range (82 s). The time of each bench below is the sum, over its run folders
+in build/signoff/khasm/spec, of the time from a folder's first file to its
+last.
 
 | bench | runs | seconds, all runs | longest run (s) |
 | --- | --- | --- | --- |
-| function | 30 | 1,163 | 46 |
-| trim | 150 | 1,112 | 14 |
-| overload | 10 | 396 | 44 |
-| loop | 70 | 282 | 6 |
-| model | 5 | 261 | 64 |
-| step | 10 | 235 | 27 |
-| trim_swapped | 30 | 233 | 11 |
-| range_change | 5 | 222 | 60 |
-| headroom | 10 | 126 | 15 |
-| all others | 89 | 290 | 58 (flow) |
+| function | 30 | 1,930 | 82 |
+| trim | 150 | 1,304 | 22 |
+| overload | 10 | 510 | 67 |
+| startup | 52 | 480 | 12 |
+| loop | 70 | 372 | 8 |
+| range_change | 5 | 344 | 83 |
+| model | 5 | 326 | 73 |
+| trim_swapped | 30 | 312 | 16 |
+| step | 10 | 267 | 35 |
+| headroom | 10 | 182 | 21 |
+| all others | 85 | 402 | 74 (flow) |
 
-The planted faults' reruns took 148 s of wall clock on top. Three choices
+Every bench that the earlier run at 87a0ac4 shared took 14% to 66% longer
+here. The new bias does not account for it: the function deck at fast_cold, 5% of
+full scale, in the 400 mA range took 69.7 s with the former bias and 69.8 s
+with this one, run side by side (`signoff sim`), against 46 s in the earlier
+run. The startup bench's 42 mismatch runs and the dropout bench's 6 runs are
+new.
+
+The planted faults' reruns took 151 s of wall clock on top. Three choices
 keep the benches cheap. The headroom bench reads the open OTA's gain from a
 1 Hz `.ac` at each held output level, started from a nodeset, instead of a
 DC sweep that needs gmin stepping at every point. A trim reading changes
