@@ -1,6 +1,6 @@
 khasm bias start-up from a supply ramp and after a brief loss of supply
 
-* supply ramp, 100 us on, down in 1 us, 20 us at 0 V, back in 1 us; 10 ohm source
+* supply ramp, 100 us on, down in 1 us, 20 us at 0 V and back in 1 us, through 10 ohm
 .param t_on={ramp_us*1u} t_down={t_on+100u} t_back={t_down+21u}
 vramp ramp 0 dc {vdd} pwl(0 0 {t_on} {vdd} {t_down} {vdd} {t_down+1u} 0 {t_back} 0 {t_back+1u} {vdd})
 rsupply ramp vdd 10

@@ -223,8 +223,8 @@ def cells(line):
     spread = line.low_at != TYPICAL or line.high_at != TYPICAL
     low = f"{line.low:.4g} ({line.low_at})" if spread else ""
     high = f"{line.high:.4g} ({line.high_at})" if spread else ""
-    return [line.label, line.words or condition_text(line.condition), low, f"{line.typical:.4g}", high, line.unit, line.limit,
-            line.source]
+    condition = line.words or condition_text(line.condition)
+    return [line.label, condition, low, f"{line.typical:.4g}", high, line.unit, line.limit, line.source]
 
 
 HEADER = ["parameter", "condition", "min", "typ", "max", "unit", "limit", "from"]
