@@ -173,6 +173,12 @@ def ideal_out(vsh, ofs_code, gain_code, span=trim.RANGE_100MA):
     return span.nominal_gain * (vsh + trim.ofs_value(ofs_code) * trim.OFS_LSB) * trim.gain_ratio(gain_code)
 
 
+def supply_up_level(supply):
+    """Level at which VDD counts as up: 1.71 V, or a few mV under a supply that settles short of it."""
+    # a 1.71 V corner's supply sits a few mV short of 1.71 V behind its source resistance
+    return min(VDD_MIN, supply - 0.005)
+
+
 def figures_function(folder):
     time, (out, vsh, vdd, clk, we, range_pin, *wdata) = measure.read_wrdata(folder / "function.txt", 17)
     supply = vdd[-1]
@@ -191,8 +197,7 @@ def figures_function(folder):
     vout = settled_level(time, out, last_write, time[-1])
     vin = settled_level(time, vsh, last_write, time[-1])
 
-    # a 1.71 V corner's supply ends its ramp a few mV short of 1.71 V behind its source resistance
-    supply_up = measure.rise_time(time, vdd, min(VDD_MIN, supply - 0.005))
+    supply_up = measure.rise_time(time, vdd, supply_up_level(supply))
     load_on = measure.rise_time(time, vsh, 0.5 * vin)
     ramp = time < load_on
 
@@ -270,8 +275,7 @@ def figures_dropout(folder):
     lowest = np.argmin(vdd)
     if vdd[lowest] > 0.1:
         raise measure.MeasureError(f"the supply falls only to {vdd[lowest]:.3g} V")
-    # a 1.71 V corner's supply sits a few mV short of 1.71 V behind its source resistance
-    t_back = measure.rise_time(time[lowest:], vdd[lowest:], min(VDD_MIN, supply - 0.005))
+    t_back = measure.rise_time(time[lowest:], vdd[lowest:], supply_up_level(supply))
     before = settled_level(time, out, time[0], t_down)
     return {
         "valid_us": measure.settling_time(time, out, t_back, out[lowest], before,
